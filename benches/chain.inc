@@ -1,0 +1,36 @@
+* Shared body of the chain decks: the top level between a 50 ohm antenna source
+* with four tones and the 1 pF ADC loads. The deck sets flo, bwsel and the run length.
+
+.include ../cells/rio_fourpath.sp
+
+.param lsrc_h=52n qind=10 amp=2m
+.param fcentre=902.5e6
+.param rq={qind*6.2831853*fcentre*lsrc_h}
+
+* supply and pins
+vvdd vdd 0 {vdd}
+iib vdd ibias 100u
+vbw bw_sel 0 {bwsel*vdd}
+xtop vdd 0 port clk2x ibias bw_sel vdd out_ip out_in out_qp out_qn rio_fourpath
+
+* antenna source, equal tones
+v1 e1 0 sin(0 {amp} {flo+2.5e6})
+v2 e2 e1 sin(0 {amp} {flo+5e6})
+v3 e3 e2 sin(0 {amp} {flo-5e6})
+v4 emf e3 sin(0 {amp} {flo+50e6})
+rs emf port 50
+
+* off-core inductor: L with its Q as a parallel loss, 1 ohm at DC
+lsrc port nl {lsrc_h}
+rldc nl 0 1
+rqloss port 0 {rq}
+
+* clock, 0 dBm available from 50 ohm
+vclk ck 0 sin(0 0.632 {2*flo})
+rclk ck clk2x 50
+
+* ADC sampling capacitors
+cip out_ip 0 1p
+cin out_in 0 1p
+cqp out_qp 0 1p
+cqn out_qn 0 1p

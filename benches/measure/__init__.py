@@ -1,0 +1,1 @@
+"""Post scripts that turn the benches' wrdata waveforms into sign-off figures."""

@@ -1,0 +1,51 @@
+startup: rio-fourpath start-up from a 1 us supply ramp, both channel settings
+* en is tied to the supply and the clock runs from the start. The reference
+* current ramps with the supply, as a bench reference would.
+
+.param bwsel=0 tramp=1u
+
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+iib vdd ibias pwl(0 0 {tramp} 100u)
+vbw bw_sel 0 pwl(0 0 {tramp} {bwsel*vdd})
+xtop vdd 0 port clk2x ibias bw_sel vdd out_ip out_in out_qp out_qn rio_fourpath
+
+* quiet antenna
+.param lsrc_h=52n qind=10
+rs port 0 50
+lsrc port nl {lsrc_h}
+rldc nl 0 1
+rqloss port 0 {qind*6.2831853*902.5e6*lsrc_h}
+
+vclk ck 0 sin(0 0.632 1.83e9)
+rclk ck clk2x 50
+
+cip out_ip 0 1p
+cin out_in 0 1p
+cqp out_qp 0 1p
+cqn out_qn 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vvdd#branch xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1 xtop.bb2 xtop.bb3 out_ip out_in
+
+foreach bw 0 1
+  alterparam bwsel=$bw
+  reset
+  tran 50p 3.5u
+  let ivdd = -vvdd#branch
+  let gp = v(xtop.xlna.gp)
+  let va = v(xtop.xlna.a)
+  let vcm = v(xtop.vcm)
+  let vg = v(xtop.vg_lna)
+  let bb0 = v(xtop.bb0)
+  let bb1 = v(xtop.bb1)
+  let bb2 = v(xtop.bb2)
+  let bb3 = v(xtop.bb3)
+  let outcm = (v(out_ip) + v(out_in)) / 2
+  linearize ivdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+  wrdata startup_bw$bw.txt ivdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+end
+.endc
+.end

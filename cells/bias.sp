@@ -1,0 +1,54 @@
+* rio-fourpath bias: mirrors from the ibias pin, vcm and bank precharge timing
+
+.subckt bias vdd vss en ibias vg_lna ibb_i ibb_q ibgm vcm pre
+
+* enable
+xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference diode, 100 uA
+* L = 1 um for mirror accuracy and output resistance
+* The pin sits near 1 V, where an NMOS switch alone starves at ss_cold, so the
+* low-Vt PMOS of the transmission gate carries the reference.
+xmswn ibias en nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmswp ibias enb nref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmrefoff nref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS mirror, 100 uA
+* Low-Vt, because a regular PMOS diode needs 1.4 V at ss_cold and starves xmn1
+xmn1 pref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmprefoff pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LNA replica, one finger of M1 at 100 uA
+xmp2 vg_lna pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmrep vg_lna vg_lna vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrepoff vg_lna enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrep vg_lna vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+
+* bbamp tails, 50 uA each
+xmbbi ibb_i nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbbq ibb_q nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* band-centring transconductors, 25 uA
+xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* vcm, 400 uA into a wide low-Vt diode
+* Weak inversion puts vcm near 0.5 V, and the low 1/gm charges the banks quickly
+* through the precharge switches.
+xmp3 vcm pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmvcm vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+
+* precharge timer
+* About 140 kohm and 5.5 pF: pre falls roughly 0.5 us after en and the supply are up.
+xrpre en x vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcpre x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xmxinv1n xb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxinv1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxinv2n xbb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxinv2p xbb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxinv3n pre xbb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmxinv3p pre xbb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+.ends bias

@@ -1,0 +1,76 @@
+* rio-fourpath mixer core: final LO drivers, switch quad, baseband banks
+
+.subckt mixer_core vdd vss en bw_sel pre vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3
+xpath0 vdd vss bw_sel pre vcm p lob0 bb0 ph0 mixer_path
+xpath1 vdd vss bw_sel pre vcm p lob1 bb1 ph1 mixer_path
+xpath2 vdd vss bw_sel pre vcm p lob2 bb2 ph2 mixer_path
+xpath3 vdd vss bw_sel pre vcm p lob3 bb3 ph3 mixer_path
+xcentre vdd vss en ibgm bb0 bb1 bb2 bb3 mixer_centre
+.ends mixer_core
+
+* One slice: driver, switch and both banks. The four slices are identical so that
+* the layout can place them around P with equal branch lengths.
+.subckt mixer_path vdd vss bw_sel pre vcm p lob bb ph
+
+* final LO inverter
+* NMOS about twice as strong as the PMOS, so ph falls faster than it rises and
+* neighbouring phases get a non-overlap gap
+xmdn ph lob vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmdp ph lob vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+* switch
+* 70 um gives about 12 ohm on; P on the inner drains keeps C_P small
+xmsw p ph bb vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+
+* 5 MHz bank, 15 units of 30 um: 27.3 pF
+xcb5 bb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
+
+* 1 MHz bank, 91 units: 165 pF more, switched in by bw_sel
+* 50 um keeps the select switch near 20 ohm against the bank's 1 ohm at 1 MHz
+xmsel bb bw_sel bank1 vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xcb1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=91
+
+* DC level of both banks
+* 20 kohm each: it appears as (2/pi^2)*20k = 4 kohm across P, so ZL barely moves
+xrbb bb vcm vss sky130_fd_pr__res_high_po w=0.35 l=21 
+xrb1 bank1 vcm vss sky130_fd_pr__res_high_po w=0.35 l=21
+
+* precharge to vcm while the bias settles
+xmpre0 bb pre vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmpre1 bank1 pre vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+.ends mixer_path
+
+* Band centring. The capacitance at P pulls the passband below fLO by about
+* fLO*C_RF/(2*pi*Cb). Each bank gets a current from the bank 90 degrees behind
+* it (bank 0 from bank 3, bank 3 from bank 2), which shifts the band up by
+* gm/(2*pi*Cb). Both shifts scale as 1/Cb, so one gm centres both settings.
+.subckt mixer_centre vdd vss en ibgm bb0 bb1 bb2 bb3
+
+* enable
+xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror from ibgm, 25 uA
+xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrefoff ibgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfeed nsink ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnref nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnoff nsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Q into I, 80 uA tail
+* gm near 0.45 mS a device moves the band up by about 2.5 MHz with the 5 MHz banks
+xmtq tailq ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmq3 bb0 bb3 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmq1 bb2 bb1 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* I into Q, 80 uA tail
+xmti taili ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmi2 bb3 bb2 taili taili sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xmi0 bb1 bb0 taili taili sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* bank sinks, 40 uA each, taking back the pairs' DC
+xmsink0 bb0 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsink1 bb1 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsink2 bb2 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsink3 bb3 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends mixer_centre

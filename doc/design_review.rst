@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification
+and the plan side by side and working concrete cases by hand. A second reading of
+the plan later added cases S1 to S5. Each row gives the case that failed, how bad
+it was, what changed, and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Phase k is high in the k-th quarter, so for a tone at fLO+2.5 MHz the
+       wiring Q = bb90 - bb270 puts the tone at -2.5 MHz on I + jQ and the
+       sideband reads about -30 dB.
+     - fatal
+     - Q = bb270 - bb90 (out_qp from the 270 degree bank), the same in the
+       measurement code.
+     - tests/test_chain.py (ideal four-phase mixer, both wirings); chain_915
+       at tt, row function_tt
+   * - R2
+     - Every I edge comes from CLK and every Q edge from CLKb, so CLK/CLKb skew
+       is I/Q phase error at 0.33 degree a picosecond. One inverter of skew is
+       7 to 10 degrees and makes the gaps alternate.
+     - fatal
+     - Matched splitter with equal stage counts and cross-coupled alignment.
+     - lo prints skew_ps; rows clock_skew (every corner) and
+       clock_skew_mismatch (30 samples); iq_phase; planted fault
+       tests/faults/clkb_extra_inverter.patch
+   * - R3
+     - Measured against V_P with P current-driven, V_P is the staircase of the
+       bank voltages and the fold ratio reads about -8 dB instead of 9.5 dB.
+     - fatal (the check was wrong)
+     - The fold bench drives P through 1 ohm from a DC-blocked source, with
+       separate baseband bins for the three tones.
+     - tests/test_fold.py (ideal 25% mixer reads 9.54 dB); fold at every corner
+   * - R4
+     - C_RF = C_A + C_P of 0.5 to 1.2 pF shifts the band by -2 to -3 MHz and
+       costs gain, so S11 at fLO+2.5 MHz fails at ff_cold and the model
+       can't agree without C_RF.
+     - fatal
+     - Band centre measured in every chain run and held by a project row.
+       The cross-coupled I/Q transconductors are not built yet (see the
+       pending list).
+     - chain_915 and chain_890 print centre_db; rows centre_915, centre_890
+   * - R5
+     - A diode-connected PMOS load with its gm capped at 8 mS leaves V_A at
+       0.1 to 0.2 V at ss_hot, and M1 leaves saturation.
+     - fatal at ss_hot
+     - Low-Vt PMOS load with L = 0.5 um, gm up to about 22 mS, so V_A sits
+       near 0.9 V at tt.
+     - chain decks print va_margin_v; rows va_margin_915, va_margin_890
+   * - R6
+     - A falling-edge flip-flop retiming the divider has a half-cycle path of
+       three stacked stages, 210 to 300 ps at ss_hot, and a late capture
+       inverts the sideband.
+     - serious
+     - The quadrature pair comes from the two latch stages of one TSPC divider.
+     - lo and chain_915 at ss_hot; make lo-margin records lo with clk2x at
+       2.2 GHz at ss_hot
+   * - R7
+     - Banks charged through 10 to 25 kohm take up to 13 us to settle in the
+       1 MHz setting, and a bw_sel change adds a drifted Cb1.
+     - serious
+     - Precharge switches hold every bank at vcm until a timer in the bias
+       block releases them; each Cb1 keeps a resistor to vcm.
+     - startup in both settings, watching bb0 to bb3; make toggle records
+       en and bw_sel steps
+   * - R8
+     - Ls modelled as wL/Q in series puts 28 to 57 ohm at DC under M1's source
+       and starves its bias.
+     - serious
+     - The benches model Ls as L in parallel with Q*wL and 1 ohm at DC.
+     - chain decks print m1_ma; rows m1_current_915, m1_current_890
+   * - R9
+     - A bbamp output CM at vdd/2 pushes the PMOS pair out of saturation at
+       ff_cold, and 1.8 kohm loads alone are noisier than budgeted.
+     - serious
+     - Output CM near 0.6 V from an open-loop replica, lvt input pair,
+       2 mA each.
+     - noise bench (bbamp .noise); chain gain at every corner
+   * - S1
+     - The I/Q phase figure was signed and the row has only a maximum, so an
+       error of any size read as negative and passed.
+     - fatal (the check was wrong)
+     - iq_phase_err_deg is the magnitude of the wrapped deviation from
+       quadrature.
+     - tests/test_lo.py (+15 ps and -15 ps both read 4.9 degrees)
+   * - S2
+     - Nothing checked that the match holds only in band. A plain common-gate
+       stage with no working feedback would pass every row.
+     - serious
+     - S11 at fLO+50 MHz is measured in the same transient.
+     - rows s11_out_of_band_915 and s11_out_of_band_890 (at least -5 dB)
+   * - S3
+     - Once precharge ends, a 5 MHz bank had no DC path, so leakage could walk
+       its level away over seconds.
+     - serious
+     - A 20 kohm resistor from every bank to vcm, counted in ZL.
+     - banks_dc, row bank_dc
+   * - S4
+     - The 1 MHz channel was only measured on the model.
+     - serious
+     - chain_915_1m runs the 1 MHz setting on transistors at every corner.
+     - chain_915_1m; the agreement with the model waits for the model
+   * - S5
+     - No planned run measured S11 with the extracted core.
+     - serious
+     - Not built yet: once the core is drawn, chain_890 and chain_915 will
+       instantiate the extracted core at every corner, and the run must fail
+       if the extraction is missing.
+     - pending list

@@ -1,0 +1,84 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import startup
+from measure.waveform import MeasureError
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure" / "startup.py"
+FLO = 915e6
+STEP = 100e-12
+RAMP = 1e-6
+
+
+def exponential(times, final, tau, start=RAMP):
+    return final * (1 - np.exp(-np.clip(times - start, 0, None) / tau)) * (times > 0)
+
+
+def write_run(path, slow_signal, tau):
+    times = np.arange(0, 4e-6 + STEP / 2, STEP)
+    columns = {signal: exponential(times, 0.5, 50e-9) for signal in startup.SIGNALS}
+    # LO ripple that the averaging must remove
+    columns["ivdd"] = exponential(times, 20e-3, 50e-9) + 2e-3 * np.sin(2 * np.pi * FLO * times)
+    columns[slow_signal] = exponential(times, 0.5, tau)
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(times, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_known_time_constant(tmp_path):
+    # an exponential enters the 2% band ln(50) time constants after the ramp
+    for slow, tau in (("bb2", 200e-9), ("gp", 400e-9)):
+        write_run(tmp_path / "startup_bw0.txt", slow, tau)
+        write_run(tmp_path / "startup_bw1.txt", "vcm", 100e-9)
+        figures = startup.measure(tmp_path, FLO, RAMP, 16)
+        assert figures["settle_bw0_us"] == pytest.approx(tau * np.log(50) * 1e6, rel=0.05)
+
+
+def test_worse_run_in_either_order(tmp_path):
+    for first, second in ((150e-9, 300e-9), (300e-9, 150e-9)):
+        write_run(tmp_path / "startup_bw0.txt", "bb0", first)
+        write_run(tmp_path / "startup_bw1.txt", "bb1", second)
+        figures = startup.measure(tmp_path, FLO, RAMP, 16)
+        assert figures["settle_us"] == pytest.approx(max(first, second) * np.log(50) * 1e6, rel=0.05)
+
+
+def test_ramp_is_subtracted(tmp_path):
+    write_run(tmp_path / "startup_bw0.txt", "va", 100e-9)
+    write_run(tmp_path / "startup_bw1.txt", "va", 100e-9)
+    late = startup.measure(tmp_path, FLO, RAMP, 16)["settle_us"]
+    early = startup.measure(tmp_path, FLO, RAMP / 2, 16)["settle_us"]
+    assert early - late == pytest.approx(0.5, abs=0.01)
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), "--flo", str(FLO), "--dir", str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_missing_run_fails(tmp_path):
+    write_run(tmp_path / "startup_bw0.txt", "va", 100e-9)
+    done = run(tmp_path)
+    assert done.returncode != 0 and "startup_bw1.txt" in done.stderr
+
+
+def test_missing_signal_fails(tmp_path):
+    write_run(tmp_path / "startup_bw0.txt", "va", 100e-9)
+    path = tmp_path / "startup_bw1.txt"
+    write_run(path, "va", 100e-9)
+    path.write_text(path.read_text().replace("outcm", "other", 1))
+    done = run(tmp_path)
+    assert done.returncode != 0 and "outcm" in done.stderr
+
+
+def test_short_run_fails(tmp_path):
+    times = np.arange(0, 1.1e-6, STEP)
+    lines = [" ".join(["time", *startup.SIGNALS])]
+    lines += [" ".join(f"{value:.10e}" for value in [t] + [0.5] * len(startup.SIGNALS)) for t in times]
+    for name in startup.RUNS.values():
+        (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        startup.measure(tmp_path, FLO, RAMP, 16)
