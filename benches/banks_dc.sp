@@ -3,6 +3,8 @@ banks_dc: bank DC levels with precharge released, both channel settings
 * operating point includes every junction's leakage.
 .param bwsel=0
 
+.include ../cells/rio_fourpath.sp
+
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
 vbw bw_sel 0 {bwsel*vdd}

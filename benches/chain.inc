@@ -25,6 +25,9 @@ lsrc port nl {lsrc_h}
 rldc nl 0 1
 rqloss port 0 {rq}
 
+* divider start state
+.ic v(xtop.xlo.q)=0 v(xtop.xlo.x)={vdd} v(xtop.xlo.a)=0
+
 * clock, 0 dBm available from 50 ohm
 vclk ck 0 sin(0 0.632 {2*flo})
 rclk ck clk2x 50

@@ -19,6 +19,9 @@ v3 e3 e2 sin(0 {amp} {3*flo+7.5e6})
 cblock e3 drive 1n
 rdrive drive p 1
 
+* divider start state
+.ic v(xlo.q)=0 v(xlo.x)={vdd} v(xlo.a)=0
+
 vclk ck 0 sin(0 0.632 {2*flo})
 rclk ck clk2x 50
 

@@ -2,6 +2,8 @@ startup: rio-fourpath start-up from a 1 us supply ramp, both channel settings
 * en is tied to the supply and the clock runs from the start. The reference
 * current ramps with the supply, as a bench reference would.
 
+.include ../cells/rio_fourpath.sp
+
 .param bwsel=0 tramp=1u
 
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})

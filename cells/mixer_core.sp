@@ -13,14 +13,16 @@ xcentre vdd vss en ibgm bb0 bb1 bb2 bb3 mixer_centre
 .subckt mixer_path vdd vss bw_sel pre vcm p lob bb ph
 
 * final LO inverter
-* NMOS about twice as strong as the PMOS, so ph falls faster than it rises and
-* neighbouring phases get a non-overlap gap
-xmdn ph lob vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmdp ph lob vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* Fast edges keep the switch's conduction window near 25%: it only conducts once
+* the gate is 0.5 V above vcm. The NMOS is still the stronger side, so ph falls
+* faster than it rises and neighbouring phases get a non-overlap gap.
+xmdn ph lob vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+xmdp ph lob vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
 
 * switch
-* 70 um gives about 12 ohm on; P on the inner drains keeps C_P small
-xmsw p ph bb vss sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+* 70 um gives about 15 ohm on; P on the inner drains keeps C_P small. Low-Vt, so
+* it turns on earlier on the gate's edge.
+xmsw p ph bb vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
 
 * 5 MHz bank, 15 units of 30 um: 27.3 pF
 xcb5 bb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
@@ -54,23 +56,27 @@ xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmrefoff ibgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfeed nsink ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnref nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmnref nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmnoff nsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Q into I, 80 uA tail
-* gm near 0.45 mS a device moves the band up by about 2.5 MHz with the 5 MHz banks
-xmtq tailq ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmq3 bb0 bb3 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmq1 bb2 bb1 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* Q into I, 60 uA tail
+* gm near 0.45 mS a device moves the band up by about 2.5 MHz with the 5 MHz banks.
+* Wide devices in weak inversion give that gm with the least current, and so the
+* least noise from the sinks.
+xmtq tailq ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmq3 bb0 bb3 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xmq1 bb2 bb1 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* I into Q, 80 uA tail
-xmti taili ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmi2 bb3 bb2 taili taili sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xmi0 bb1 bb0 taili taili sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* I into Q, 60 uA tail
+xmti taili ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmi2 bb3 bb2 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xmi0 bb1 bb0 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* bank sinks, 40 uA each, taking back the pairs' DC
-xmsink0 bb0 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsink1 bb1 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsink2 bb2 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsink3 bb3 nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bank sinks, 30 uA each, taking back the pairs' DC
+* Long and wide, because their noise lands on the banks directly: at W/L = 4/1 their
+* flicker noise alone was 6 nV/sqrt(Hz) across the I banks at 1 MHz.
+xmsink0 bb0 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink1 bb1 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink2 bb2 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink3 bb3 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends mixer_centre

@@ -3,8 +3,9 @@
 
 ngspice has no periodic noise analysis, so the mixer's folding is added by hand. The
 LNA's output noise at fLO, 3fLO and 5fLO converts to baseband with weights 1, 1/9 and
-1/25; the switches add 4kT*Ron at P with the same weights; the baseband amplifier's
-input noise is referred back to node A through the mixer's conversion 2*sinc(pi/4),
+1/25; the switches add 4kT*Ron at P with the same weights; the baseband noise at the I
+banks (the amplifier's input noise, the centring transconductors and the bank
+resistors) is referred back to node A through the mixer's conversion 2*sinc(pi/4),
 and is halved because the noise at A arrives from both sidebands.
 """
 
@@ -30,7 +31,9 @@ MIXER_GAIN = 2 * math.sin(math.pi / 4) / (math.pi / 4)
 def compose(lna_total, lna_source, ron, bbamp, kelvin):
     """Noise factor from densities in V/sqrt(Hz): lna_total and lna_source map each harmonic
     to the LNA's output noise at node A (all of it, and the source's part); ron is the
-    switch resistance and bbamp the amplifier's differential input-referred noise."""
+    switch resistance and bbamp the differential noise at the I banks from everything on
+    the baseband side (the amplifier's input noise, the centring transconductors and the
+    bank resistors)."""
     weights = {harmonic: 1.0 / harmonic**2 for harmonic in HARMONICS}
     if set(lna_total) != set(weights) or set(lna_source) != set(weights):
         raise MeasureError(f"the LNA noise needs harmonics {HARMONICS}")
@@ -86,10 +89,12 @@ def main():
     lna = figures_of(simulate("noise_lna.sp", folder, args.flo), names)
     ron = figures_of(simulate("noise_switch.sp", folder, args.flo), ["ron"])["ron"]
     bbamp = figures_of(simulate("noise_bbamp.sp", folder, args.flo), ["s_bbamp"])["s_bbamp"]
+    centre = figures_of(simulate("noise_centre.sp", folder, args.flo), ["s_centre"])["s_centre"]
+    baseband = math.hypot(bbamp, centre)
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     factor = compose({k: lna[f"s_total_{k}"] for k in HARMONICS},
-                     {k: lna[f"s_source_{k}"] for k in HARMONICS}, ron, bbamp, kelvin)
+                     {k: lna[f"s_source_{k}"] for k in HARMONICS}, ron, baseband, kelvin)
     lna_only = compose({k: lna[f"s_total_{k}"] for k in HARMONICS},
                        {k: lna[f"s_source_{k}"] for k in HARMONICS}, 0.0, 0.0, kelvin)
     cli.report({
@@ -97,6 +102,7 @@ def main():
         "nf_lna_db": 10 * math.log10(lna_only),
         "ron_ohm": ron,
         "bbamp_nv": bbamp * 1e9,
+        "centre_nv": centre * 1e9,
     })
 
 
