@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/rio_fourpath.toml
 PYTHON ?= python3
 
-.PHONY: all deps chain test signoff lo-margin toggle plots clean
+.PHONY: all deps chain test signoff lo-margin toggle chain-1m clean
 
 all: test chain
 
@@ -27,8 +27,8 @@ lo-margin:
 toggle:
 	$(PYTHON) benches/record.py toggle
 
-plots:
-	$(PYTHON) doc/plots.py
+chain-1m:
+	$(PYTHON) benches/record.py chain-1m
 
 clean:
 	rm -rf build

@@ -13,6 +13,11 @@ rs port 0 50
 lsrc port nl 52n
 rldc nl 0 1
 rclk clk2x 0 50
+
+* With no clock the splitter and the divider would have to resolve in the
+* operating point, so their state is suggested.
+.nodeset v(xtop.xlo.q)=0 v(xtop.xlo.x)={vdd} v(xtop.xlo.a)=0
+.nodeset v(xtop.xlo.sq)=0 v(xtop.xlo.a1)={vdd} v(xtop.xlo.b1)=0 v(xtop.xlo.clk)=0 v(xtop.xlo.clkb)={vdd}
 cip out_ip 0 1p
 cin out_in 0 1p
 cqp out_qp 0 1p

@@ -17,7 +17,7 @@ cp p 0 0.1p
 .control
 set num_threads=1
 op
-let ron = 1 / @m.xcore.xpath0.xmsw.msky130_fd_pr__nfet_01v8[gds]
+let ron = 1 / @m.xcore.xpath0.xmsw.msky130_fd_pr__nfet_01v8_lvt[gds]
 echo "ron = $&ron"
 .endc
 .end

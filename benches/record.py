@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs too long for CI, recorded in doc/records/: make lo-margin, make toggle."""
+"""Runs too long for CI, recorded in doc/records/: make lo-margin, make toggle, make chain-1m."""
 
 import re
 import subprocess
@@ -14,10 +14,18 @@ RUNS = {
     # lo with clk2x at 2.2 GHz (LO 1.1 GHz) at ss_hot: the divider's margin
     "lo-margin": {
         "deck": "benches/lo.sp",
-        "edit": [(r"\.param fclk=1\.83e9", ".param fclk=2.2e9")],
+        "edit": [(r"sin\(0 0\.632 1\.83e9\)", "sin(0 0.632 2.2e9)")],
         "post": "python3 benches/measure/lo.py --flo 1.1e9 lo_a.txt lo_b.txt",
         "corner": "ss_hot",
         "what": "lo bench with clk2x at 2.2 GHz instead of 1.83 GHz, at ss_hot",
+    },
+    # the chain in the 1 MHz setting, 1.4 us a run
+    "chain-1m": {
+        "deck": "benches/chain_915_1m.sp",
+        "edit": [],
+        "post": "python3 benches/measure/chain.py --flo 915e6",
+        "corner": "tt",
+        "what": "chain_915_1m bench (LO 915 MHz, 1 MHz setting), at tt",
     },
     # en off and on, then bw_sel 0 to 1, with the clock running
     "toggle": {

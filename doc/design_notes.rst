@@ -73,3 +73,28 @@ The chain transient took 13 minutes
 The first chain deck forced a 5 ps step over 800 ns and took 13 minutes at tt.
 A 10 ps limit, with the clock edges still refined by the truncation-error control,
 and a 250 ns settling time instead of 400 ns bring it to about 6 minutes.
+
+The centring transconductors cost 2 dB of noise figure
+------------------------------------------------------
+
+The first transconductors used 4/1 um NMOS sinks to take their DC current back out
+of the banks. The sinks' flicker noise landed on the banks directly, 11.5 nV/sqrt(Hz)
+across the I banks at 1 MHz, and the noise estimate rose from 5.7 dB to 8.3 dB at
+tt. The sinks are now 12/4 um, and the pairs are wide low-Vt devices in weak
+inversion, which give the same gm from 30 uA a device instead of 40 uA. The
+baseband side now adds 5.8 nV/sqrt(Hz) and the estimate is 6.5 dB.
+
+The folded third harmonic came out at 6 dB
+------------------------------------------
+
+fold3_wanted read 6.0 dB at tt against 7.5 to 11.5 dB. A switch conducts only once
+its gate is about 0.5 V above vcm, so slow gate edges shorten each conduction window
+well below 25%, and a shorter window converts the third harmonic more strongly.
+A pulse-driven copy of the fold bench read 6.4 dB, so the LO generator was not the
+cause. Low-Vt switches and final inverters of 36/72 um (from 16/24 um) help, and the gap
+at half supply stays positive, but the sign-off run still reads 6.7 dB at tt and
+6.0 dB at ss_hot, so the fold rows stay open. Final PMOS devices of 80 and 96 um
+gave 7.6 and 7.8 dB in development runs, with an earlier state of the LO
+generator, but let neighbouring phases overlap by 4 and 7 ps at half supply. The
+next step is a lower switch threshold relative to the gate swing (a lower vcm)
+rather than more overlap.

@@ -29,7 +29,8 @@ it was, what changed, and the test or run that now covers it.
        is I/Q phase error at 0.33 degree a picosecond. One inverter of skew is
        7 to 10 degrees and makes the gaps alternate.
      - fatal
-     - Matched splitter with equal stage counts and cross-coupled alignment.
+     - Matched splitter with equal stage counts and cross-coupled alignment,
+       and a duty loop that equalises the CLK and CLKb averages.
      - lo prints skew_ps; rows clock_skew (every corner) and
        clock_skew_mismatch (30 samples); iq_phase; planted fault
        tests/faults/clkb_extra_inverter.patch
@@ -45,15 +46,15 @@ it was, what changed, and the test or run that now covers it.
        costs gain, so S11 at fLO+2.5 MHz fails at ff_cold and the model
        can't agree without C_RF.
      - fatal
-     - Band centre measured in every chain run and held by a project row.
-       The cross-coupled I/Q transconductors are not built yet (see the
-       pending list).
+     - Cross-coupled transconductors between the I and Q banks in the mixer
+       core move the band back up by gm/(2*pi*Cb), which tracks the shift in
+       both channel settings. The band centre is measured in every chain run.
      - chain_915 and chain_890 print centre_db; rows centre_915, centre_890
    * - R5
      - A diode-connected PMOS load with its gm capped at 8 mS leaves V_A at
        0.1 to 0.2 V at ss_hot, and M1 leaves saturation.
      - fatal at ss_hot
-     - Low-Vt PMOS load with L = 0.5 um, gm up to about 22 mS, so V_A sits
+     - Low-Vt PMOS load with L = 0.5 um and gm near 25 mS, so V_A sits
        near 0.9 V at tt.
      - chain decks print va_margin_v; rows va_margin_915, va_margin_890
    * - R6

@@ -32,23 +32,23 @@ def write_run(path, slow_signal, tau):
 def test_known_time_constant(tmp_path):
     # an exponential enters the 2% band ln(50) time constants after the ramp
     for slow, tau in (("bb2", 200e-9), ("gp", 400e-9)):
-        write_run(tmp_path / "startup_bw0.txt", slow, tau)
-        write_run(tmp_path / "startup_bw1.txt", "vcm", 100e-9)
+        write_run(tmp_path / "startup_bw0", slow, tau)
+        write_run(tmp_path / "startup_bw1", "vcm", 100e-9)
         figures = startup.measure(tmp_path, FLO, RAMP, 16)
         assert figures["settle_bw0_us"] == pytest.approx(tau * np.log(50) * 1e6, rel=0.05)
 
 
 def test_worse_run_in_either_order(tmp_path):
     for first, second in ((150e-9, 300e-9), (300e-9, 150e-9)):
-        write_run(tmp_path / "startup_bw0.txt", "bb0", first)
-        write_run(tmp_path / "startup_bw1.txt", "bb1", second)
+        write_run(tmp_path / "startup_bw0", "bb0", first)
+        write_run(tmp_path / "startup_bw1", "bb1", second)
         figures = startup.measure(tmp_path, FLO, RAMP, 16)
         assert figures["settle_us"] == pytest.approx(max(first, second) * np.log(50) * 1e6, rel=0.05)
 
 
 def test_ramp_is_subtracted(tmp_path):
-    write_run(tmp_path / "startup_bw0.txt", "va", 100e-9)
-    write_run(tmp_path / "startup_bw1.txt", "va", 100e-9)
+    write_run(tmp_path / "startup_bw0", "va", 100e-9)
+    write_run(tmp_path / "startup_bw1", "va", 100e-9)
     late = startup.measure(tmp_path, FLO, RAMP, 16)["settle_us"]
     early = startup.measure(tmp_path, FLO, RAMP / 2, 16)["settle_us"]
     assert early - late == pytest.approx(0.5, abs=0.01)
@@ -60,14 +60,14 @@ def run(folder):
 
 
 def test_missing_run_fails(tmp_path):
-    write_run(tmp_path / "startup_bw0.txt", "va", 100e-9)
+    write_run(tmp_path / "startup_bw0", "va", 100e-9)
     done = run(tmp_path)
-    assert done.returncode != 0 and "startup_bw1.txt" in done.stderr
+    assert done.returncode != 0 and "startup_bw1" in done.stderr
 
 
 def test_missing_signal_fails(tmp_path):
-    write_run(tmp_path / "startup_bw0.txt", "va", 100e-9)
-    path = tmp_path / "startup_bw1.txt"
+    write_run(tmp_path / "startup_bw0", "va", 100e-9)
+    path = tmp_path / "startup_bw1"
     write_run(path, "va", 100e-9)
     path.write_text(path.read_text().replace("outcm", "other", 1))
     done = run(tmp_path)

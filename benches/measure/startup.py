@@ -13,7 +13,8 @@ from measure import cli
 from measure.waveform import MeasureError, Waveforms
 
 SIGNALS = ("ivdd", "gp", "va", "vcm", "vg", "bb0", "bb1", "bb2", "bb3", "outcm")
-RUNS = {"bw0": "startup_bw0.txt", "bw1": "startup_bw1.txt"}
+# ngspice reads a dot after $bw as part of the name, so the files have no extension
+RUNS = {"bw0": "startup_bw0", "bw1": "startup_bw1"}
 TOLERANCE = 0.02
 FINAL = 100e-9
 
@@ -54,7 +55,7 @@ def measure(folder, flo, ramp, periods):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Settling time from startup_bw0.txt and startup_bw1.txt.")
+    parser = argparse.ArgumentParser(description="Settling time from startup_bw0 and startup_bw1.")
     parser.add_argument("--flo", type=float, required=True, help="LO frequency, Hz")
     parser.add_argument("--ramp", type=float, default=1e-6, help="supply ramp time, s")
     parser.add_argument("--periods", type=int, default=16, help="LO periods in the moving average")
