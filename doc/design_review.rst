@@ -108,8 +108,10 @@ it was, what changed, and the test or run that now covers it.
    * - S4
      - The 1 MHz channel was only measured on the model.
      - serious
-     - chain_915_1m runs the 1 MHz setting on transistors at every corner.
-     - chain_915_1m; the agreement with the model waits for the model
+     - chain_915_1m runs the 1 MHz setting on transistors. At 15 minutes a
+       corner it is a recorded make target (make chain-1m) rather than a CI run.
+     - make chain-1m; the every-corner run in CI and the agreement with the
+       model are on the pending list
    * - S5
      - No planned run measured S11 with the extracted core.
      - serious
