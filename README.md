@@ -63,8 +63,8 @@ The project's own rows from the design review:
 | bank_dc | ≤ 10 mV | 8.5 mV | 23 mV (ss_cold) | open |
 
 The startup row is not in the run above: its first deck failed to write its
-files, and the corrected deck has not finished a run yet. Open rows are listed with
-their reasons in signoff/pending.
+files, and at ff_cold its transients ran past the 30-minute limit of that run. Open
+rows are listed with their reasons in signoff/pending.
 
 ## Ports
 
