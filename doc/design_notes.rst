@@ -98,3 +98,12 @@ gave 7.6 and 7.8 dB in development runs, with an earlier state of the LO
 generator, but let neighbouring phases overlap by 4 and 7 ps at half supply. The
 next step is a lower switch threshold relative to the gate swing (a lower vcm)
 rather than more overlap.
+
+The start-up bench outgrew CI
+-----------------------------
+
+Two 3.5 us transients with the clock running took about 20 minutes each at tt
+with eight runs side by side, and at ff_cold a run did not finish within 30
+minutes. The transients are now 3.1 us, which still shows 2 us after the ramp,
+and the bench may run for 60 minutes. At ff_cold it is expected to reach that
+limit, so the startup row is listed as open until the bench is made cheaper.
