@@ -93,10 +93,10 @@ def main():
     baseband = math.hypot(bbamp, centre)
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
-    factor = compose({k: lna[f"s_total_{k}"] for k in HARMONICS},
-                     {k: lna[f"s_source_{k}"] for k in HARMONICS}, ron, baseband, kelvin)
-    lna_only = compose({k: lna[f"s_total_{k}"] for k in HARMONICS},
-                       {k: lna[f"s_source_{k}"] for k in HARMONICS}, 0.0, 0.0, kelvin)
+    total = {k: lna[f"s_total_{k}"] for k in HARMONICS}
+    source = {k: lna[f"s_source_{k}"] for k in HARMONICS}
+    factor = compose(total, source, ron, baseband, kelvin)
+    lna_only = compose(total, source, 0.0, 0.0, kelvin)
     cli.report({
         "nf_dsb_db": 10 * math.log10(factor),
         "nf_lna_db": 10 * math.log10(lna_only),
