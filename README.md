@@ -63,7 +63,11 @@ The project's own rows from the design review:
 | bank_dc | ≤ 10 mV | 8.5 mV | 23 mV (ss_cold) | open |
 
 The startup row is not in the run above: its first deck failed to write its
-files, and at ff_cold its transients ran past the 30-minute limit of that run. Open
+files, and at ff_cold its transients ran past the 30-minute limit of that run. The
+corrected deck, run alone at tt (`signoff sim signoff/rio_fourpath.toml startup
+--corner tt`), gives 1.63 us in the 5 MHz setting and 1.86 us in the 1 MHz setting
+against 2 us. The banks are the last to settle there, and in the 1 MHz setting they
+are still moving slowly at the end of the run, so that figure is optimistic. Open
 rows are listed with their reasons in signoff/pending.
 
 ## Ports
