@@ -107,3 +107,13 @@ with eight runs side by side, and at ff_cold a run did not finish within 30
 minutes. The transients are now 3.1 us, which still shows 2 us after the ramp,
 and the bench may run for 60 minutes. At ff_cold it is expected to reach that
 limit, so the startup row is listed as open until the bench is made cheaper.
+
+The banks move after precharge is released
+------------------------------------------
+
+In the startup run at tt the banks sit about 18 mV below vcm once the LO runs, so
+they move that far after precharge lets them go. The time constant is 20 kohm times
+the bank, 0.55 us in the 5 MHz setting (settled 1.63 us after the ramp) but 3.9 us in
+the 1 MHz setting, where the run ends before they arrive. Not fixed yet: the
+precharge level should be the running bank level rather than vcm, or the centring
+transconductors' DC balance should be trimmed so that the two agree.
