@@ -7,7 +7,7 @@ iib vdd ibias 100u
 xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
 rbbi ibb_i vdd 10k
 rbbq ibb_q vdd 10k
-xcentre vdd 0 vdd ibgm bb0 bb1 bb2 bb3 mixer_centre
+xcentre vdd 0 vdd ibgm vcm bb0 bb1 bb2 bb3 mixer_centre
 
 * Each bank as the baseband sees it: its 27.3 pF, its 20 kohm to vcm, and the RF
 * side through the switches, about (pi^2/2)*250 ohm. That last part is noiseless

@@ -35,8 +35,8 @@ save vvdd#branch xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1
 foreach bw 0 1
   alterparam bwsel=$bw
   reset
-  tran 50p 3.1u
-  let ivdd = -vvdd#branch
+  tran 50p 4.1u
+  let qvdd = integ(-vvdd#branch)
   let gp = v(xtop.xlna.gp)
   let va = v(xtop.xlna.a)
   let vcm = v(xtop.vcm)
@@ -46,8 +46,8 @@ foreach bw 0 1
   let bb2 = v(xtop.bb2)
   let bb3 = v(xtop.bb3)
   let outcm = (v(out_ip) + v(out_in)) / 2
-  linearize ivdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
-  wrdata startup_bw$bw ivdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+  linearize qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+  wrdata startup_bw$bw qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
 end
 .endc
 .end

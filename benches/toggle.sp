@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 save vvdd#branch xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1 xtop.bb2 xtop.bb3 out_ip out_in
 tran 50p 9u
-let ivdd = -vvdd#branch
+let qvdd = integ(-vvdd#branch)
 let gp = v(xtop.xlna.gp)
 let va = v(xtop.xlna.a)
 let vcm = v(xtop.vcm)
@@ -42,7 +42,7 @@ let bb2 = v(xtop.bb2)
 let bb3 = v(xtop.bb3)
 let outcm = (v(out_ip) + v(out_in)) / 2
 let outi = v(out_ip) - v(out_in)
-linearize ivdd gp va vcm vg bb0 bb1 bb2 bb3 outcm outi
-wrdata toggle.txt ivdd gp va vcm vg bb0 bb1 bb2 bb3 outcm outi
+linearize qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm outi
+wrdata toggle.txt qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm outi
 .endc
 .end

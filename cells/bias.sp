@@ -31,8 +31,8 @@ xcrep vg_lna vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 xmbbi ibb_i nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbbq ibb_q nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* band-centring transconductors, 25 uA
-xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* band-centring transconductors, 35 uA
+xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * vcm, 400 uA into a wide low-Vt diode
 * Weak inversion puts vcm near 0.5 V, and the low 1/gm charges the banks quickly
@@ -42,13 +42,25 @@ xmvcm vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * precharge timer
-* About 140 kohm and 5.5 pF: pre falls roughly 0.5 us after en and the supply are up.
+* About 140 kohm and 13 pF: boost ends as x passes about 0.6 V and pre falls as it
+* passes about 0.83 V, 0.7 us after a 1 us supply ramp or 1.1 us after en alone.
 xrpre en x vss sky130_fd_pr__res_high_po w=0.35 l=150
-xcpre x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xcpre x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 xmxinv1n xb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxinv1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxinv2n xbb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxinv2p xbb xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxinv3n pre xbb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmxinv3p pre xbb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* precharge boost, 1.6 mA more into vcm
+* The banks hold about 770 pF, which vcm's own 400 uA fills only after the supply
+* is up. The boost stops early, at a low threshold, so that the vcm diode has the
+* rest of the precharge to pull back the overshoot before the banks are released.
+xmbinv1n bstb x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbinv1p bstb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbinv2n bst bstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbinv2p bst bstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboost vboost pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.2
+xmboostsw vcm bst vboost vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends bias

@@ -5,7 +5,7 @@ xpath0 vdd vss bw_sel pre vcm p lob0 bb0 ph0 mixer_path
 xpath1 vdd vss bw_sel pre vcm p lob1 bb1 ph1 mixer_path
 xpath2 vdd vss bw_sel pre vcm p lob2 bb2 ph2 mixer_path
 xpath3 vdd vss bw_sel pre vcm p lob3 bb3 ph3 mixer_path
-xcentre vdd vss en ibgm bb0 bb1 bb2 bb3 mixer_centre
+xcentre vdd vss en ibgm vcm bb0 bb1 bb2 bb3 mixer_centre
 .ends mixer_core
 
 * One slice: driver, switch and both banks. The four slices are identical so that
@@ -46,37 +46,47 @@ xmpre1 bank1 pre vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 * fLO*C_RF/(2*pi*Cb). Each bank gets a current from the bank 90 degrees behind
 * it (bank 0 from bank 3, bank 3 from bank 2), which shifts the band up by
 * gm/(2*pi*Cb). Both shifts scale as 1/Cb, so one gm centres both settings.
-.subckt mixer_centre vdd vss en ibgm bb0 bb1 bb2 bb3
+.subckt mixer_centre vdd vss en ibgm vcm bb0 bb1 bb2 bb3
 
 * enable
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror from ibgm, 25 uA
-xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* mirror from ibgm, 35 uA
+* Wide, so that at ss_cold the tails stay saturated and the ibgm sink in bias keeps
+* its Vds. At 5 um the tails lost 20% of their current there.
+xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmrefoff ibgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfeed nsink ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmnref nsink nsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmnoff nsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Q into I, 60 uA tail
-* gm near 0.45 mS a device moves the band up by about 2.5 MHz with the 5 MHz banks.
+* Q into I, 84 uA tail
+* gm near 0.6 mS a device moves the band up by about 3.5 MHz with the 5 MHz banks.
 * Wide devices in weak inversion give that gm with the least current, and so the
 * least noise from the sinks.
-xmtq tailq ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xmtq tailq ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmq3 bb0 bb3 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 xmq1 bb2 bb1 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* I into Q, 60 uA tail
-xmti taili ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* I into Q, 84 uA tail
+xmti taili ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmi2 bb3 bb2 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 xmi0 bb1 bb0 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* bank sinks, 30 uA each, taking back the pairs' DC
+* sink reference: half a tail and one pair device with its gate at vcm
+* The sinks copy what a pair device really carries, with the same tail Vds, so the
+* bank DC stays at vcm. Fed from a plain mirror, 1 uA of difference was 20 mV at
+* ss_cold through the bank resistors.
+xmtr tailr ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmr nsink vcm tailr tailr sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xmnref nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=11.9 l=4 nf=1 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xmnoff nsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bank sinks, 42 uA each, taking back the pairs' DC
 * Long and wide, because their noise lands on the banks directly: at W/L = 4/1 their
-* flicker noise alone was 6 nV/sqrt(Hz) across the I banks at 1 MHz.
-xmsink0 bb0 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsink1 bb1 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsink2 bb2 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsink3 bb3 nsink vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* flicker noise alone was 6 nV/sqrt(Hz) across the I banks at 1 MHz. Low-Vt, so
+* the reference diode's 0.7 V is close to the banks' 0.5 V. The reference is 0.1 um
+* narrower to make up the sinks' remaining 0.9% from their lower Vds.
+xmsink0 bb0 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink1 bb1 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink2 bb2 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmsink3 bb3 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends mixer_centre

@@ -104,16 +104,63 @@ The start-up bench outgrew CI
 
 Two 3.5 us transients with the clock running took about 20 minutes each at tt
 with eight runs side by side, and at ff_cold a run did not finish within 30
-minutes. The transients are now 3.1 us, which still shows 2 us after the ramp,
-and the bench may run for 60 minutes. At ff_cold it is expected to reach that
-limit, so the startup row is listed as open until the bench is made cheaper.
+minutes. They were cut to 3.1 us, which left only 100 ns after the 2 us limit,
+and that was too short to tell a settled node from a slow one (next note). The
+transients are now 4.1 us again and the measurement refuses a run whose nodes
+are still moving at its end.
 
-The banks move after precharge is released
-------------------------------------------
+The start-up bench passed with the banks still charging
+-------------------------------------------------------
 
-In the startup run at tt the banks sit about 18 mV below vcm once the LO runs, so
-they move that far after precharge lets them go. The time constant is 20 kohm times
-the bank, 0.55 us in the 5 MHz setting (settled 1.63 us after the ramp) but 3.9 us in
-the 1 MHz setting, where the run ends before they arrive. Not fixed yet: the
-precharge level should be the running bank level rather than vcm, or the centring
-transconductors' DC balance should be trimmed so that the two agree.
+CI passed the startup row at every corner with the 3.1 us transients, 1.86 us at
+tt. The waveforms showed otherwise. vcm's 400 uA had to fill about 770 pF of banks
+while the supply ramped, so when precharge ended 0.1 us after the ramp the banks
+stood at 0.30 V against 0.51 V. From there they rose through the 20 kohm bank
+resistors, with a time constant of 0.6 us in the 5 MHz setting and 3.9 us in the
+1 MHz setting. The measurement took the mean of the last 100 ns as the final
+value, so a bank still rising at the end of the run counted as settled.
+
+Three changes fix it. The measurement now also compares the last 100 ns with the
+100 ns that end 400 ns earlier, and fails when a node has moved by more than a
+quarter of the 2% band. An exponential that enters the band 2 us after the ramp
+moves at most about 0.35% over that span, so it still passes. The bias block
+adds 1.6 mA into vcm early in the precharge, until the timer node passes about
+0.6 V, which fills the banks before the supply is up. The vcm diode pulls the
+overshoot back before precharge ends, about 0.7 us after the ramp. Finally, the
+banks must not move once they are released, so their DC level has to equal vcm
+(next note).
+
+The banks sat 8 to 23 mV off vcm
+--------------------------------
+
+The centring transconductors' NMOS sinks were mirrored from ibgm through their own
+reference, while the PMOS tails had a different Vds from their reference diode.
+At ss_cold the tails also dropped out of saturation and the ibgm sink in the bias
+block ran at 0.19 V of Vds. The pairs then delivered 1 uA a bank less than the
+sinks took, 20 mV through 20 kohm. The sinks now copy a replica of half a tail
+with one pair device whose gate is at vcm, so they follow the real pair current at
+every corner. The sinks and their reference diode are low-Vt, which brings the diode's
+0.7 V closer to the banks' 0.5 V, and the reference is 11.9 um against the sinks' 12 um to
+make up the remaining 0.9% from the sinks' lower Vds. The tail mirror is four
+times wider. banks_dc now reads under 1.2 mV at every corner.
+
+The image figure was the chain transient's step error
+-----------------------------------------------------
+
+With the 10 ps step limit the sideband at tt moved between 31 and 37 dB when
+parts that play no role in the steady state changed, and at ff_cold it read
+24 to 29 dB. The same netlist at tt read 32.3 dB with a 10 ps limit, 39.2 dB at
+7 ps, 46.7 dB at 5 ps and 46.8 dB at 3 ps. The I/Q balance is set by the timing
+of the LO edges, and 1 degree is 3 ps at 915 MHz, so a coarse step puts its own
+error into the figure. The chain decks now use 5 ps, which takes about 1.6 times
+as long. Conversion gain, S11 and the band centre moved by 0.2 dB or less. The
+fold bench reads 6.72, 6.74 and 6.75 dB at 10, 5 and 3 ps, so it stays at 10 ps.
+
+The band centre fell off at ss_hot
+----------------------------------
+
+In runs with the earlier 10 ps step and 25 uA into the centring mirror, centre_915 read -0.78 dB at tt and -1.54 dB
+at ss_hot. The wider tail mirror (see the bank offset note) brought ss_cold from
+-1.0 to -0.85 dB. At 37.5 uA tt read +0.22 dB and ss_hot -0.56 dB, but ff_cold
+went to +1.03 dB, so the current is now 35 uA, which centres the spread across
+the corners.

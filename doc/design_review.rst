@@ -33,7 +33,7 @@ it was, what changed, and the test or run that now covers it.
        and a duty loop that equalises the CLK and CLKb averages.
      - lo prints skew_ps; rows clock_skew (every corner) and
        clock_skew_mismatch (30 samples); iq_phase; planted fault
-       tests/faults/clkb_extra_inverter.patch
+       tests/faults/clkb_extra_buffer.patch
    * - R3
      - Measured against V_P with P current-driven, V_P is the staircase of the
        bank voltages and the fold ratio reads about -8 dB instead of 9.5 dB.
@@ -70,8 +70,12 @@ it was, what changed, and the test or run that now covers it.
        1 MHz setting, and a bw_sel change adds a drifted Cb1.
      - serious
      - Precharge switches hold every bank at vcm until a timer in the bias
-       block releases them; each Cb1 keeps a resistor to vcm.
-     - startup in both settings, watching bb0 to bb3; make toggle records
+       block releases them, and 1.6 mA of boost into vcm early in the
+       precharge fills the banks before the supply is up. Each Cb1 keeps a
+       resistor to vcm, and the centring sinks copy a replica of the pair
+       current, so a released bank has no offset to move to.
+     - startup in both settings, watching bb0 to bb3 (the measurement refuses
+       a run whose nodes still move at its end); banks_dc; make toggle records
        en and bw_sel steps
    * - R8
      - Ls modelled as wL/Q in series puts 28 to 57 ohm at DC under M1's source

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import cli
-from measure.startup import SIGNALS, settle_time
+from measure.startup import SIGNALS, settle_each
 from measure.waveform import MeasureError, Waveforms
 
 # steps of the deck that should settle back to a running state, each with its window
@@ -25,8 +25,10 @@ def measure(waves, flo, periods):
         if waves.end < end - waves.step:
             raise MeasureError(f"toggle.txt ends at {waves.end:.3g} s, before {event}'s window ends")
         span = (times >= start) & (times < end)
-        settled = {signal: settle_time(times[span], waves.column(signal)[span], average, start)
-                   for signal in SIGNALS}
+        try:
+            settled = settle_each(times[span], lambda signal: waves.column(signal)[span], average, start)
+        except MeasureError as error:
+            raise MeasureError(f"{event}, {error}") from None
         worst = max(settled, key=settled.get)
         figures[f"settle_{event}_us"] = settled[worst] * 1e6
         print(f"{event}: last to settle is {worst}", file=sys.stderr)

@@ -24,51 +24,51 @@ can compress the LNA.
 
 ## Results
 
-All figures are from schematic simulations (the core is not drawn yet), from the
-`signoff run` of commit 1548736 at the four corners, except the noise figure, which
-is from `signoff sim signoff/rio_fourpath.toml noise --corner tt` after the noise
-deck's fix. Worst is the worst over the corners the row is judged at.
+All figures are from schematic simulations, because the core is not drawn yet. They
+come from `signoff sim signoff/rio_fourpath.toml BENCH --corner CORNER` runs of
+each bench at the four corners, on the circuits of the commit that added this
+table, except where a row says otherwise. Worst is the worst over the corners the
+row is judged at. The mismatch rows are from the `signoff run` of commit 1548736,
+whose LO generator is the same.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| function_tt, sideband at 915 MHz | ≥ 25 dB | 35.1 dB | 28.6 dB (ff_cold) | met |
-| image_890, sideband at 890 MHz | ≥ 25 dB | 33.6 dB | 24.6 dB (ff_cold) | open |
-| s11_915, S11 at fLO+2.5 MHz | ≤ −7 dB | −9.2 dB | −8.0 dB (ss_hot) | met |
-| s11_890 | ≤ −7 dB | −9.8 dB | −8.2 dB (ss_hot) | met |
-| cg_915, conversion gain | ≥ 18 dB | 25.4 dB | 24.7 dB (ss_hot) | met |
-| cg_890 | ≥ 18 dB | 25.5 dB | 24.7 dB (ss_hot) | met |
-| rej_915, rejection at P of fLO+50 MHz | ≥ 8 dB | 13.9 dB | 12.1 dB (ss_hot) | met |
-| rej_890 | ≥ 8 dB | 14.0 dB | 12.2 dB (ss_hot) | met |
-| power, tt | ≤ 38 mW | 28.4 mW | | met |
-| iq_phase, 30 mismatch samples | ≤ 3° | 0.24° (nominal) | 0.63° (sample 6) | met |
+| function_tt, sideband at 915 MHz | ≥ 25 dB | 46.7 dB | 39.2 dB (ff_cold) | met |
+| image_890, sideband at 890 MHz | ≥ 25 dB | 46.8 dB | 37.9 dB (ff_cold) | met |
+| s11_915, S11 at fLO+2.5 MHz | ≤ −7 dB | −10.4 dB | −8.7 dB (ss_hot) | met |
+| s11_890 | ≤ −7 dB | −10.7 dB | −8.9 dB (ss_hot) | met |
+| cg_915, conversion gain | ≥ 18 dB | 25.6 dB | 25.0 dB (ss_hot) | met |
+| cg_890 | ≥ 18 dB | 25.7 dB | 25.1 dB (ss_hot) | met |
+| rej_915, rejection at P of fLO+50 MHz | ≥ 8 dB | 14.1 dB | 12.4 dB (ss_hot) | met |
+| rej_890 | ≥ 8 dB | 14.2 dB | 12.5 dB (ss_hot) | met |
+| power, tt | ≤ 38 mW | 28.5 mW | | met |
+| iq_phase, 30 mismatch samples (run of 1548736) | ≤ 3° | 0.24° (nominal) | 0.63° (sample 6) | met |
 | lo_duty_min, lo_duty_max | 23 to 27 % | 23.9 to 24.4 % | 23.1 % (ss_hot) | met |
 | lo_gap | ≥ 0 ps | 8.5 ps | 5.0 ps (ff_cold) | met |
-| fold3_wanted | 7.5 to 11.5 dB | 6.7 dB | 6.0 dB (ss_hot) | open |
+| fold3_wanted | 7.5 to 11.5 dB | 6.7 dB | 5.9 dB (ss_hot) | open |
 | fold3_image | 7.5 to 11.5 dB | 6.8 dB | 6.5 dB (ss_hot) | open |
-| lna_stability, vector margin | ≥ 0.5 | 0.97 | 0.97 | met |
-| nf, spot DSB at 1 MHz (estimate) | ≤ 7 dB | 6.5 dB | | met |
-| nf_stretch | ≤ 5 dB | 6.5 dB | | stretch, missed |
+| lna_stability, vector margin (run of 1548736) | ≥ 0.5 | 0.97 | 0.97 | met |
+| startup, settling after a 1 µs supply ramp | ≤ 2 µs | 0.50 µs | 0.83 µs (ss_hot) | met |
+| nf, spot DSB at 1 MHz (estimate, tt only) | ≤ 7 dB | 6.4 dB | | met |
+| nf_stretch | ≤ 5 dB | 6.4 dB | | stretch, missed |
 | cg_model_1m, blocker_p1db, iip3_stretch | | | | model not built |
 
-The project's own rows from the design review:
+The fold rows were run at tt and ss_hot only, where both miss. At ff_cold the
+startup run in the 1 MHz setting had not finished when this table was written,
+and the 5 MHz setting settled in 0.24 µs there. The project's own rows from the
+design review:
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
-| centre_915, centre_890 | −1 to 1 dB | −0.8 dB | −1.6 dB (ss_hot) | open |
+| centre_915, centre_890 | −1 to 1 dB | 0.05 dB, 0.15 dB | 0.88 dB (890, ff_cold) | met |
 | s11_out_of_band_915, _890 | ≥ −5 dB | −4.6 dB | −5.7 dB (ss_hot) | open |
 | m1_current_915, _890 | 5.4 to 6.6 mA | 6.48 mA | 6.98 mA (ff_cold) | open |
 | va_margin_915, _890 | ≥ 0.2 V | 0.75 V | 0.50 V (ss_cold) | met |
-| bbamp_margin | ≥ 0.1 V | 0.24 V | 0.22 V (ss_hot) | met |
+| bbamp_margin | ≥ 0.1 V | 0.25 V | 0.23 V (ss_hot) | met |
 | clock_skew | −3 to 3 ps | −0.46 ps | −1.28 ps (ff_cold) | met |
-| bank_dc | ≤ 10 mV | 8.5 mV | 23 mV (ss_cold) | open |
+| bank_dc | ≤ 10 mV | 0.54 mV | 1.1 mV (ff_cold) | met |
 
-The startup row is not in the run above: its first deck failed to write its
-files, and at ff_cold its transients ran past the 30-minute limit of that run. The
-corrected deck, run alone at tt (`signoff sim signoff/rio_fourpath.toml startup
---corner tt`), gives 1.63 us in the 5 MHz setting and 1.86 us in the 1 MHz setting
-against 2 us. The banks are the last to settle there, and in the 1 MHz setting they
-are still moving slowly at the end of the run, so that figure is optimistic. Open
-rows are listed with their reasons in signoff/pending.
+Open rows are listed with their reasons in signoff/pending.
 
 ## Ports
 
