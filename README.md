@@ -53,10 +53,8 @@ whose LO generator is the same.
 | nf_stretch | ≤ 5 dB | 6.4 dB | | stretch, missed |
 | cg_model_1m, blocker_p1db, iip3_stretch | | | | model not built |
 
-The fold rows were run at tt and ss_hot only, where both miss. At ff_cold the
-startup run in the 1 MHz setting had not finished when this table was written,
-and the 5 MHz setting settled in 0.24 µs there. The project's own rows from the
-design review:
+The fold rows were run at tt and ss_hot only, where both miss. The project's own
+rows from the design review:
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
