@@ -20,6 +20,12 @@ def write_wrdata(path, time, columns):
         np.savetxt(out, data, fmt="% .8e", delimiter="  ", newline=" \n")
 
 
+def charge(times, current):
+    """Running integral of a current, as ngspice's integ() gives it."""
+    steps = np.diff(times) * (current[1:] + current[:-1]) / 2
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
 def run(script, *args, folder=None, vdd=1.8):
     """Run a post script as the sign-off does; returns (exit status, figures, stderr)."""
     env = {k: v for k, v in os.environ.items() if k not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}

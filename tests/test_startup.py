@@ -7,6 +7,7 @@ import pytest
 
 from measure import startup
 from measure.waveform import MeasureError
+from synth import charge
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure" / "startup.py"
 FLO = 915e6
@@ -16,12 +17,6 @@ RAMP = 1e-6
 
 def exponential(times, final, tau, start=RAMP):
     return final * (1 - np.exp(-np.clip(times - start, 0, None) / tau)) * (times > 0)
-
-
-def charge(times, current):
-    """Running integral of the current, as ngspice's integ() gives it."""
-    steps = np.diff(times) * (current[1:] + current[:-1]) / 2
-    return np.concatenate(([0.0], np.cumsum(steps)))
 
 
 def write_run(path, slow_signal, tau, wander=0.0):

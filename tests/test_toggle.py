@@ -4,6 +4,7 @@ import pytest
 from measure import toggle
 from measure.startup import CHARGE, SIGNALS
 from measure.waveform import MeasureError, Waveforms
+from synth import charge
 
 FLO = 915e6
 STEP = 100e-12
@@ -18,8 +19,7 @@ def write(path, taus, end=9e-6):
         level[after] = 0.5 + 0.2 * np.exp(-(times[after] - start) / tau)
     columns = {signal: level for signal in SIGNALS}
     # supply charge of a current with the same shape, 40 mA per volt of level
-    current = 0.04 * level
-    columns[CHARGE] = np.concatenate(([0.0], np.cumsum(np.diff(times) * (current[1:] + current[:-1]) / 2)))
+    columns[CHARGE] = charge(times, 0.04 * level)
     columns["outi"] = np.where(times > 6e-6, 3e-3, 0.0)
     lines = [" ".join(["time", *columns])]
     lines += [" ".join(f"{value:.10e}" for value in row) for row in zip(times, *columns.values())]

@@ -14,7 +14,7 @@ from measure.waveform import MeasureError, Waveforms
 
 # qvdd is the supply charge, integrated by ngspice on its own time points. Its
 # differences give the supply current exactly, where interpolated current samples
-# of the LO's spikes wandered by 0.4% between 100 ns windows.
+# of the LO's spikes wandered by up to 1% between 100 ns windows.
 SIGNALS = ("qvdd", "gp", "va", "vcm", "vg", "bb0", "bb1", "bb2", "bb3", "outcm")
 CHARGE = "qvdd"
 # ngspice reads a dot after $bw as part of the name, so the files have no extension
