@@ -120,10 +120,16 @@ resistors, with a time constant of 0.6 us in the 5 MHz setting and 3.9 us in the
 1 MHz setting. The measurement took the mean of the last 100 ns as the final
 value, so a bank still rising at the end of the run counted as settled.
 
-Three changes fix it. The measurement now also compares the last 100 ns with the
-100 ns that end 400 ns earlier, and fails when a node has moved by more than a
-quarter of the 2% band. An exponential that enters the band 2 us after the ramp
-moves at most about 0.35% over that span, so it still passes. The bias block
+Three changes fix it. The measurement now takes the final value from the last
+200 ns, compares it with the 200 ns that end 400 ns earlier, and fails when a
+node has moved by more than half of the 2% band. An exponential that enters the
+band 2 us after the ramp moves at most about 0.4% over that span, so it still
+passes. A first version allowed a quarter of the band, and it refused the supply
+current at ss_cold, which wandered by up to 1% between 100 ns windows because the
+transient's interpolated samples catch the LO's current spikes unevenly. The
+deck now writes the supply charge from integ(), whose differences give the mean
+current exactly (13.471 to 13.476 mA over the same windows), and the allowance
+is half the band to leave room for the smaller ripple on the node voltages. The bias block
 adds 1.6 mA into vcm early in the precharge, until the timer node passes about
 0.6 V, which fills the banks before the supply is up. The vcm diode pulls the
 overshoot back before precharge ends, about 0.7 us after the ramp. Finally, the
