@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/rio_fourpath.toml
 PYTHON ?= python3
 
-.PHONY: all deps chain test signoff lo-margin toggle chain-1m clean
+.PHONY: all deps chain test layout layout-png signoff results ci-time lo-margin toggle startup-full crossings clean
 
 all: test chain
 
@@ -17,8 +17,29 @@ chain: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn mixer core, build/layout/mixer_core.gds
+# Magic exits 0 even when the script fails, so the GDS itself is checked.
+layout:
+	rm -f build/layout/mixer_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl < /dev/null
+	test -s build/layout/mixer_core.gds
+
+# doc/mixer_core_layout.png, the picture of the drawn core
+layout-png: layout
+	klayout -zz -r layout/plot.py
+
+signoff: layout
 	signoff run $(SIGNOFF_CONFIG)
+
+# doc/results.md from a whole run: make results VALUES=path/spec/values.csv COMMIT=abc1234 RUN="..."
+VALUES ?= build/signoff/rio_fourpath/spec/values.csv
+results:
+	$(PYTHON) benches/results.py $(VALUES) --commit "$(COMMIT)" --run "$(RUN)"
+
+# doc/ci_time.md from the same run's folders
+ci-time:
+	$(PYTHON) benches/ci_time.py --spec $(dir $(VALUES)) --commit "$(COMMIT)" --run "$(RUN)"
 
 # records too long for CI, written to doc/records/
 lo-margin:
@@ -27,8 +48,12 @@ lo-margin:
 toggle:
 	$(PYTHON) benches/record.py toggle
 
-chain-1m:
-	$(PYTHON) benches/record.py chain-1m
+startup-full:
+	$(PYTHON) benches/record.py startup-full
+
+# the shortest bench of each block at the range crossings
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

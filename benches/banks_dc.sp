@@ -9,7 +9,7 @@ banks_dc: bank DC levels with precharge released, both channel settings
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
 vbw bw_sel 0 {bwsel*vdd}
-xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
+xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 xlna vdd 0 port vg_lna g g p lna
 xcore vdd 0 vdd bw_sel pre vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3 mixer_core
 xbbi vdd 0 vdd ibb_i vcm bb0 bb2 out_ip out_in bbamp

@@ -1,5 +1,6 @@
 * Shared body of the chain decks: the top level between a 50 ohm antenna source
-* with four tones and the 1 pF ADC loads. The deck sets flo, bwsel and the run length.
+* with its tones and the 1 pF ADC loads. The deck sets flo, bwsel, inband (1 adds
+* the 1 MHz channel's tone at fLO+625 kHz) and the run length.
 
 .include ../cells/rio_fourpath.sp
 
@@ -17,7 +18,9 @@ xtop vdd 0 port clk2x ibias bw_sel vdd out_ip out_in out_qp out_qn rio_fourpath
 v1 e1 0 sin(0 {amp} {flo+2.5e6})
 v2 e2 e1 sin(0 {amp} {flo+5e6})
 v3 e3 e2 sin(0 {amp} {flo-5e6})
-v4 emf e3 sin(0 {amp} {flo+50e6})
+v4 e4 e3 sin(0 {amp} {flo+50e6})
+v5 e5 e4 sin(0 {amp} {flo+17.5e6})
+v6 emf e5 sin(0 {inband*amp} {flo+625e3})
 rs emf port 50
 
 * off-core inductor: L with its Q as a parallel loss, 1 ohm at DC

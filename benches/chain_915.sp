@@ -1,5 +1,5 @@
 chain_915: rio-fourpath receive chain, LO 915 MHz, 5 MHz setting
-.param flo=915e6 bwsel=0
+.param flo=915e6 bwsel=0 inband=0
 .include chain.inc
 .control
 set tstop = 650n

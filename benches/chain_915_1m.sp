@@ -1,9 +1,11 @@
 chain_915_1m: rio-fourpath receive chain, LO 915 MHz, 1 MHz setting
-* The 1 MHz channel's time constant is about 0.27 us, so the window starts after 1 us.
-.param flo=915e6 bwsel=1
+* The window is one period of the fLO+625 kHz tone, 1.6 us, after 0.4 us. In a 2.6 us
+* run at tt, windows from 0.4 us and from 1 us read the same gain within 0.1 dB and
+* sidebands of 43.8 and 45.5 dB. A 10 ps step read the sideband 11 dB low.
+.param flo=915e6 bwsel=1 inband=1
 .include chain.inc
 .control
-set tstop = 1.4u
+set tstop = 2.0u
 .include chain_run.inc
 .endc
 .end

@@ -6,7 +6,7 @@ fold: third-harmonic folding of the mixer, P driven stiffly
 
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
-xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
+xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 xlo vdd 0 vdd clk2x lob0 lob1 lob2 lob3 lo_gen
 xcore vdd 0 vdd 0 pre vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3 mixer_core
 xbbi vdd 0 vdd ibb_i vcm bb0 bb2 out_ip out_in bbamp

@@ -7,7 +7,7 @@ lna_loop: loop gain of the LNA's capacitive feedback by double injection at the 
 
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
-xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
+xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 xlna vdd 0 port vg_lna g fb p lna
 xcore vdd 0 vdd 0 pre vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3 mixer_core
 

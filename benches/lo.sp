@@ -12,7 +12,7 @@ rsrc_b clk_src clk2x_b 50
 
 * copy a, divider started with q low
 iref_a vdd ibias_a 100u
-xbias_a vdd 0 vdd ibias_a vg_a ibb_a ibb_a ibgm_a vcm_a pre_a bias
+xbias_a vdd 0 vdd ibias_a vg_a vg_a ibb_a ibb_a ibgm_a vcm_a pre_a bias
 xlo_a vdd_lo_a 0 vdd_lo_a clk2x_a lob0_a lob1_a lob2_a lob3_a lo_gen
 xcore_a vdd 0 vdd 0 pre_a vcm_a ibgm_a p_a lob0_a lob1_a lob2_a lob3_a bb0_a bb1_a bb2_a bb3_a mixer_core
 * the bbamp tail outputs, unused here
@@ -20,7 +20,7 @@ rbb_a vdd ibb_a 1k
 
 * copy b, divider started with q high
 iref_b vdd ibias_b 100u
-xbias_b vdd 0 vdd ibias_b vg_b ibb_b ibb_b ibgm_b vcm_b pre_b bias
+xbias_b vdd 0 vdd ibias_b vg_b vg_b ibb_b ibb_b ibgm_b vcm_b pre_b bias
 xlo_b vdd_lo_b 0 vdd_lo_b clk2x_b lob0_b lob1_b lob2_b lob3_b lo_gen
 xcore_b vdd 0 vdd 0 pre_b vcm_b ibgm_b p_b lob0_b lob1_b lob2_b lob3_b bb0_b bb1_b bb2_b bb3_b mixer_core
 * the bbamp tail outputs, unused here

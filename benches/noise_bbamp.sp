@@ -4,7 +4,7 @@ noise_bbamp: baseband amplifier input-referred noise at 1 MHz
 
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
-xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
+xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 rbbq ibb_q vdd 10k
 rgm ibgm vdd 10k
 xbb vdd 0 vdd ibb_i vcm inp vcm outp outn bbamp

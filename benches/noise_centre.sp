@@ -4,7 +4,7 @@ noise_centre: band-centring transconductors and bank resistors, noise across the
 
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
-xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
+xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 rbbi ibb_i vdd 10k
 rbbq ibb_q vdd 10k
 xcentre vdd 0 vdd ibgm vcm bb0 bb1 bb2 bb3 mixer_centre

@@ -6,7 +6,7 @@ noise_lna: LNA noise at the LO harmonics, P loaded by the mixer's in-band resist
 
 vvdd vdd 0 {vdd}
 iib vdd ibias 100u
-xbias vdd 0 vdd ibias vg_lna ibb_i ibb_q ibgm vcm pre bias
+xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 xlna vdd 0 port vg_lna g g p lna
 
 * antenna: the 50 ohm source is the reference noise

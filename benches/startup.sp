@@ -1,6 +1,8 @@
 startup: rio-fourpath start-up from a 1 us supply ramp, both channel settings
 * en is tied to the supply and the clock runs from the start. The reference
-* current ramps with the supply, as a bench reference would.
+* current ramps with the supply, as a bench reference would. The 2.8 us runs show
+* settling up to about 1.2 us after the ramp (benches/measure/startup.py needs the
+* last 600 ns to judge the final values); make startup-full records 4.1 us runs.
 
 .include ../cells/rio_fourpath.sp
 
@@ -26,6 +28,10 @@ cin out_in 0 1p
 cqp out_qp 0 1p
 cqn out_qn 0 1p
 
+* The figure is a settling time to 2%, so a looser tolerance serves and halves the
+* run time. At tt it moved the mean supply current by 0.1% and the banks by 0.2 mV.
+.options reltol=3e-3 trtol=20
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -35,7 +41,7 @@ save vvdd#branch xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1
 foreach bw 0 1
   alterparam bwsel=$bw
   reset
-  tran 50p 4.1u
+  tran 50p 2.8u
   let qvdd = integ(-vvdd#branch)
   let gp = v(xtop.xlna.gp)
   let va = v(xtop.xlna.a)

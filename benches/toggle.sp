@@ -25,6 +25,9 @@ cin out_in 0 1p
 cqp out_qp 0 1p
 cqn out_qn 0 1p
 
+* a settling record, so the start-up bench's looser tolerance serves here too
+.options reltol=3e-3 trtol=20
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,6 +1,8 @@
 * rio-fourpath bias: mirrors from the ibias pin, vcm and bank precharge timing
 
-.subckt bias vdd vss en ibias vg_lna ibb_i ibb_q ibgm vcm pre
+* vg_amp is the replica amplifier's output and vg_lna the node it biases. The top
+* level joins them, and the loop-gain bench breaks the loop there.
+.subckt bias vdd vss en ibias vg_lna vg_amp ibb_i ibb_q ibgm vcm pre
 
 * enable
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,18 +23,35 @@ xmn1 pref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=1
 xmp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmprefoff pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LNA replica, one finger of M1 at 100 uA
-xmp2 vg_lna pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmrep vg_lna vg_lna vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* LNA replica: one finger of M1 under a copy of the load at M1's current density
+* The replica's drain sits where node A sits, at every corner and supply, so M1
+* copies it without the drain-voltage error of a diode-connected replica.
+xmrl vra vra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=0.5 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmrep vra vg_lna vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrepoff vg_lna enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrep vg_lna vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
+
+* reference load: the same PMOS diode at the reference current
+xmrr vrr vrr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=0.5 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98
+xmsr vrr nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* replica amplifier, 5 uA
+* It moves vg_lna until both PMOS diodes carry the same current. vg_lna, with xcrep
+* on it, is the one slow node, so the loop needs no other compensation.
+xmot otail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoa om vra otail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmob vg_amp vrr otail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmla om om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb vg_amp om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bbamp tails, 50 uA each
 xmbbi ibb_i nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbbq ibb_q nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* band-centring transconductors, 35 uA
-xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* band-centring transconductors, 42.5 uA
+* 35 uA centred the band before Cc's bottom plate and the drawn core's wiring were
+* counted at P, and each took about 10% more
+xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=1 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 
 * vcm, 400 uA into a wide low-Vt diode
 * Weak inversion puts vcm near 0.5 V, and the low 1/gm charges the banks quickly

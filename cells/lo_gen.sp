@@ -84,7 +84,8 @@ xpaira da fa tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd
 xpairb dcc fb tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xloada da da vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xloadb dcc da vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.45 pF: loop bandwidth near 30 MHz, settled about 25 ns after start-up
+* 0.45 pF: unity loop gain at 15 to 37 MHz over the corners; from a rail dcc takes
+* up to 61 ns (ss_cold) to settle, since the tail current slews it first
 xcdcc dcc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * TSPC divider, first stage

@@ -1,16 +1,16 @@
 * rio-fourpath mixer core: final LO drivers, switch quad, baseband banks
 
 .subckt mixer_core vdd vss en bw_sel pre vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3
-xpath0 vdd vss bw_sel pre vcm p lob0 bb0 ph0 mixer_path
-xpath1 vdd vss bw_sel pre vcm p lob1 bb1 ph1 mixer_path
-xpath2 vdd vss bw_sel pre vcm p lob2 bb2 ph2 mixer_path
-xpath3 vdd vss bw_sel pre vcm p lob3 bb3 ph3 mixer_path
+xpath0 vdd vss bw_sel pre vcm p lob0 bb0 ph0 cb1_0 mixer_path
+xpath1 vdd vss bw_sel pre vcm p lob1 bb1 ph1 cb1_1 mixer_path
+xpath2 vdd vss bw_sel pre vcm p lob2 bb2 ph2 cb1_2 mixer_path
+xpath3 vdd vss bw_sel pre vcm p lob3 bb3 ph3 cb1_3 mixer_path
 xcentre vdd vss en ibgm vcm bb0 bb1 bb2 bb3 mixer_centre
 .ends mixer_core
 
 * One slice: driver, switch and both banks. The four slices are identical so that
 * the layout can place them around P with equal branch lengths.
-.subckt mixer_path vdd vss bw_sel pre vcm p lob bb ph
+.subckt mixer_path vdd vss bw_sel pre vcm p lob bb ph bank1
 
 * final LO inverter
 * Fast edges keep the switch's conduction window near 25%: it only conducts once
@@ -52,7 +52,7 @@ xmpre1 bank1 pre vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror from ibgm, 35 uA
+* mirror from ibgm, 42.5 uA
 * Wide, so that at ss_cold the tails stay saturated and the ibgm sink in bias keeps
 * its Vds. At 5 um the tails lost 20% of their current there.
 xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -170,3 +170,114 @@ at ss_hot. The wider tail mirror (see the bank offset note) brought ss_cold from
 -1.0 to -0.85 dB. At 37.5 uA tt read +0.22 dB and ss_hot -0.56 dB, but ff_cold
 went to +1.03 dB, so the current is now 35 uA, which centres the spread across
 the corners.
+
+M1's current followed its drain voltage
+---------------------------------------
+
+The LNA bias replica was one finger of M1 as a diode, so its drain sat at its own
+Vgs, about 0.8 V, while M1's drain is node A, 0.62 V at ss_cold and 1.09 V at
+ff_cold. M1's 450 ohm of ro then moved its current with the supply: an operating
+point gave 5.55 mA at ss_cold and 7.13 mA at ff_cold, and the chain read 6.98 mA at
+ff_cold against the 6.6 mA limit. The replica is now a copy of the LNA's whole DC
+path, one M1 finger under a 6.7 um copy of the PMOS load at the same current
+density, so its drain sits where node A sits. A small amplifier moves vg_lna until
+the replica's PMOS diode carries the same current as an identical diode fed from
+ibias. The operating point now gives 6.22 to 6.42 mA over the four corners, and the
+chain reads 6.10 mA at ff_cold and 6.29 mA at ss_hot (signoff sim of chain_915).
+The amplifier's only slow node is vg_lna with its 1.8 pF, and bias_loop reads a
+vector margin of 0.96 at tt with a phase margin of 112 degrees.
+
+The capacitance at P is twice its budget
+----------------------------------------
+
+The first C_RF estimate, 0.37 pF, came from the band shift. The crf bench now reads
+it from the admittance at P with every switch off: 0.83 pF at tt. The core and the
+loads at P (the wiring estimate and Cc's bottom plate, 97 fF, which no cell held
+before) make 0.26 pF of it, and node A, seen through Cc, the other 0.56 pF: the
+drain junctions and overlap of M1 and the PMOS load, and C1. The centring
+transconductors correct the band shift that this causes, so the chain rows hold,
+but its conductance, about 3.5 mS, lowers ZL and costs gain. The crf row stays open.
+
+The folded third harmonic, second and third attempts
+----------------------------------------------------
+
+The first attempt (low-Vt switches and 36/72 um final inverters) is in the note on
+the folded third harmonic above. Two more were made with the fold bench at tt.
+
+Lowering vcm by 150 mV, with 390 ohm between the vcm diode's gate and drain, gave
+6.83 dB against 6.72 dB. Final inverters of 1.5 times the width gave 6.52 dB, and
+twice the width with a pre-driver of 1.5 times gave 6.30 dB, because the stronger
+NMOS widened the gap (11.2 ps at tt) and narrowed each phase to 23.7% at half
+supply. Both changes were taken out again.
+
+A model of the bank explains the small effect. Taking the switch's conductance from
+the simulated gate waveform, as (Vgs - 0.45 V)^1.3 scaled to 15.8 ohm fully on, and
+solving the bank's periodic response gives 6.97 dB at tt, close to the bench. In
+that model a trapezoidal gate that is exactly 25% wide at half supply with 40 ps
+edges still gives only 7.6 dB, and the switch's resistance hardly matters (6.97 dB at
+15.8 ohm, 7.11 dB at 40 ohm). The switch conducts usefully only well above half
+supply, while the phases must not overlap at half supply, so the conduction window
+stays near 22% and the fold near 6.7 dB. fold3_wanted and fold3_image stay open
+with three recorded attempts, the best 6.83 dB at tt.
+
+The duty loop only closes with the clock running
+------------------------------------------------
+
+The path from dcc to the clock averages passes through the switching input
+inverter. A plain AC run with the clock stopped sees instead the inverter chain
+biased at its trip point, with a gain of hundreds. lo_loop therefore cuts the loop
+at clk and clkb, where drivers of a few hundred ohm feed the 47 kohm dividers. The
+gain of the clock path comes from a transient with the clock running and dcc forced
+in three 30 mV steps: the difference of the clk and clkb averages moves by -2.2 V/V
+at tt and -2.7 V/V at ss_cold. The rest of the loop comes from an AC run with clk
+and clkb forced to their running averages, and the clocked path is counted as a hold
+of half a clock period. The same deck checks the result with the loop closed and the
+clock running. Four 1 uA tones into dcc give the closed-loop impedance there, and the
+open-loop impedance over it is the return difference 1 + T. The two agree within 5%
+at every corner. The worst vector margin is 0.60 at ff_cold, with a phase margin of
+53 degrees at 37 MHz, where the loop is fastest.
+
+The clock stood still for 44 ns after a start from vdd
+------------------------------------------------------
+
+When dcc starts at a rail, the input inverter's trip point sits outside the 0.63 V
+swing at its gate, so the clock stands still. The OTA then slews dcc with its whole
+tail current into xcdcc and, through xrfb, into the 0.2 pF input capacitor. At
+ss_cold that is about 10 uA into 0.65 pF, or 15 mV/ns. dcc must move 0.52 V up from
+0 V, or 0.74 V down from vdd, which takes 35 ns and 44 ns, and the duty is within
+one point of its final value by 61 ns. This is far inside the 0.7 us before
+precharge ends, so the circuit is unchanged, and the row lo_start holds the start to
+100 ns. Both rails are realistic starts: with en low the tail is off and dcc floats.
+
+The banks drift under mismatch
+------------------------------
+
+Under 30 mismatch samples at tt, banks_dc reads 2.0 to 22.1 mV against the offset
+budget's 14 mV, and 14 samples miss. The banks move in pairs, bank 0 with bank 2
+and bank 1 with bank 3, the two banks that one centring pair feeds. A bank's level
+is vcm plus the difference between its pair device's current and its sink's, times
+20 kohm, so 1 uA (2.4% of 42 uA) is 20 mV. The tails copy the ibgm mirror and the
+sinks copy the replica half tail through their own diode, so the mismatch of every
+mirror on both sides lands on the banks, about 10 mV rms a bank. With the LO running
+the switches average the four banks, and a DC stand-in with all four switches on
+read a common level of at most 8.7 mV. A loop that senses the banks' mean and sets
+the sinks would take the mirrors out of the error, where larger mirrors only shrink
+it with the square root of their area. bank_dc_mismatch stays open.
+
+The two banks of a bbamp differ with the switches off
+-----------------------------------------------------
+
+banks_pair reads 0.38 to 2.6 mV against the 1.0 mV share of the output offset
+budget, and 22 samples miss. The split of one centring pair's tail and the mismatch
+of its two sinks appear between the banks through the 20 kohm resistors. With the LO
+running the switches tie the banks together through P, and a stand-in with every
+switch on read at most 0.025 mV, so the output does not see this difference in
+operation. The row judges the static case and stays open.
+
+The fold at the crossings
+-------------------------
+
+The crossings record reads fold3_wanted from 6.2 dB (ss, res and cap low, 1.62 V)
+to 7.0 dB (ff, res and cap high, 1.98 V). The three runs at 1.62 V read 6.2 to
+6.4 dB whatever the process, so the supply, through the switch gate's swing above
+vcm + Vt, sets the figure, and the crossings add no new cause.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification
 and the plan side by side and working concrete cases by hand. A second reading of
-the plan later added cases S1 to S5. Each row gives the case that failed, how bad
-it was, what changed, and the test or run that now covers it.
+the plan later added cases S1 to S5. A reading of the plan for the drawn core and
+the model added D1 to D5, and a review of the first landing's circuits and runs
+added T1 to T7. Each row gives the case that failed, how bad it was, what changed,
+and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -112,10 +114,10 @@ it was, what changed, and the test or run that now covers it.
    * - S4
      - The 1 MHz channel was only measured on the model.
      - serious
-     - chain_915_1m runs the 1 MHz setting on transistors. At 15 minutes a
-       corner it is a recorded make target (make chain-1m) rather than a CI run.
-     - make chain-1m; the every-corner run in CI and the agreement with the
-       model are on the pending list
+     - chain_915_1m runs the 1 MHz setting on transistors at every corner, with
+       an in-band tone at fLO+625 kHz (see D1).
+     - chain_915_1m; rows function_1m and the bank-ratio goals; the agreement
+       with the model is on the pending list
    * - S5
      - No planned run measured S11 with the extracted core.
      - serious
@@ -123,3 +125,93 @@ it was, what changed, and the test or run that now covers it.
        instantiate the extracted core at every corner, and the run must fail
        if the extraction is missing.
      - pending list
+   * - D1
+     - With Cb1 + Cb5 seven times Cb5 the 1 MHz band edge is near 0.6 MHz, so a
+       gain figure at fLO+2.5 MHz hardly depends on the in-band resistance, and
+       a one-sided row there passes a dead 1 MHz chain.
+     - serious
+     - chain_915_1m has an in-band tone at fLO+625 kHz with a 1.6 us window,
+       and its gain at fLO+2.5 MHz is compared with chain_915's at fLO+17.5 MHz,
+       where the bank ratio (15 + 91)/15 puts the same response.
+     - chain_915_1m at every corner; rows function_1m and cg_1m_*, cg_far_*;
+       goals bank_ratio_*_db (within 1.5 dB)
+   * - D2
+     - Two 4.1 us start-up transients took 42 minutes at ff_cold, and the
+       extracted core, the 1 MHz chain at every corner and the model add to
+       the CI time.
+     - serious
+     - The start-up deck runs 2.8 us with a looser tolerance, and make
+       startup-full records the 4.1 us runs. .ci/run prints each stage's time.
+     - doc/ci_time.md (make ci-time); pending row ci_time while the aim is missed
+   * - D3
+     - A capacitance-only extraction keeps the schematic's switch resistance
+       and hides the star and strap resistance, and a row that probes
+       unlabelled nets crashes under a layout fault.
+     - serious
+     - The core is extracted with resistance, in its own configuration and in
+       every bench that holds it. ph0 to ph3 and cb1_0 to cb1_3 are labelled.
+     - signoff/mixer_core.toml, rows slice_r_spread and slice_c_spread; planted
+       fault tests/faults/narrow_p_strap.patch
+   * - D4
+     - Cc's bottom plate, about 96 fF, sits on P and no view held it.
+     - serious
+     - An estimate from the kit's met3 coefficients in the top level beside the
+       route to P, and a bench that reads C_RF from the admittance at P.
+     - crf at every corner, row crf (open: 0.76 to 0.90 pF against 0.4 pF)
+   * - D5
+     - noise_switch read the switch's gds through a device name that an
+       extracted netlist renumbers.
+     - serious
+     - The switch resistance is read at the core's ports from two operating
+       points with a 50 uA step circulating from P to bank 0.
+     - noise on the extracted core
+   * - T1
+     - fold3_wanted and fold3_image miss at all four corners (5.9 to 6.8 dB),
+       not only at tt and ss_hot.
+     - serious
+     - Two more attempts (a lower vcm, faster final inverters) and a model of
+       the bank from the simulated gate waveform. The switch conducts usefully
+       only well above half supply while no two phases may be above half
+       supply at once, so the window stays near 22%.
+     - fold at every corner and at the crossings; design notes; pending with
+       three recorded attempts
+   * - T2
+     - M1's current ran from 5.5 mA (ss_cold) to 7.1 mA (ff_cold) because the
+       bias replica's drain sat at its Vgs while M1's sits at node A.
+     - serious
+     - The replica copies the LNA's whole DC path, with an amplifier that
+       matches its load diode's current to the reference.
+     - rows m1_current_915 and m1_current_890; bias_loop, row bias_stability
+   * - T3
+     - S11 at fLO+50 MHz reads -5.6 dB at ss_hot against -5 dB.
+     - minor (our own row)
+     - Three attempts: the new replica, M1 at L = 0.15 um, and M1 1.25 times
+       wider (best -5.37 dB, at the cost of the in-band S11 and the band
+       centre, so not kept).
+     - rows s11_out_of_band_915 and _890; pending with three recorded attempts
+   * - T4
+     - The design review named make lo-margin and make toggle as coverage, and
+       no record existed.
+     - serious
+     - The records are made and committed, each naming its commit.
+     - doc/records/
+   * - T5
+     - The README's results table disagreed with the run it named.
+     - serious
+     - The table is generated from a whole run's values by make results.
+     - doc/results.md
+   * - T6
+     - The duty loop in lo_gen is a feedback amplifier with no stability
+       bench. A stopped-clock AC run sees the inverter chain's gain instead of
+       the clocked path.
+     - serious
+     - lo_loop takes the clock path's gain from a transient with the clock
+       running and the rest by AC, cut at clk and clkb, and checks the result
+       against four tones in the closed loop.
+     - lo_loop, row duty_loop_stability (worst 0.60 at ff_cold)
+   * - T7
+     - With dcc started at a rail the clock stands still until the OTA slews
+       dcc into the input swing, 35 to 44 ns at ss_cold.
+     - minor
+     - None needed: settled by 61 ns, against 0.7 us of precharge.
+     - lo_start, row lo_start (at most 100 ns)

@@ -82,3 +82,15 @@ def test_garbled_file_fails(tmp_path):
     assert run(tmp_path).returncode != 0
     with pytest.raises(MeasureError):
         loop.read_ac(path)
+
+
+def test_single_named_state(tmp_path):
+    make_folder(tmp_path, 1e-3, 2e-3)
+    for suffix in ("v", "i"):
+        (tmp_path / f"loop_on_{suffix}.txt").rename(tmp_path / f"loop_bias_{suffix}.txt")
+    done = subprocess.run([sys.executable, str(SCRIPT), "--dir", str(tmp_path), "--states", "bias"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["vector_margin"]) == pytest.approx(float(figures["vector_margin_bias"]))
+    assert run(tmp_path).returncode != 0

@@ -14,9 +14,12 @@ from measure.waveform import MeasureError, Waveforms
 
 WINDOW = 400e-9
 BASEBAND = 2.5e6
+# 2.5 MHz times the bank ratio (15 + 91)/15, rounded to whole cycles in 400 ns: the
+# 5 MHz setting's gain here is what the 1 MHz setting's should be at 2.5 MHz
+FAR = 17.5e6
 
 
-def measure(waves, span, flo, rs, vdd):
+def measure(waves, span, flo, rs, vdd, inband=None):
     start = waves.times(span)[0]
 
     def tone(name, freq):
@@ -47,13 +50,17 @@ def measure(waves, span, flo, rs, vdd):
     if image == 0:
         raise MeasureError("the image sideband is exactly zero")
 
+    def gain(freq):
+        return db20(abs(tone("outi", freq - flo)) / (abs(tone("emf", freq)) / 2))
+
     margin = (waves.column("va", span) - waves.column("vs", span)
               - waves.column("vdsat", span))
 
-    return {
+    figures = {
         "s11_db": db20(gamma(wanted)),
         "s11_oob_db": db20(gamma(blocker)),
-        "cg_db": db20(abs(out_i) / (abs(tone("emf", wanted)) / 2)),
+        "cg_db": gain(wanted),
+        "cg_far_db": gain(flo + FAR),
         "sideband_db": db20(abs(sideband(out_i, out_q, +1)) / image),
         "rej_db": db20(transfer(wanted) / transfer(blocker)),
         "centre_db": db20(transfer(flo + 5e6) / transfer(flo - 5e6)),
@@ -63,19 +70,34 @@ def measure(waves, span, flo, rs, vdd):
         "bb_margin_v": np.min(waves.column("bbmargin", span)),
     }
 
+    # the 1 MHz channel's own tone
+    if inband is not None:
+        in_i = tone("outi", inband)
+        in_q = tone("outq", inband)
+        in_image = abs(sideband(in_i, in_q, -1))
+        if in_image == 0:
+            raise MeasureError("the in-band tone's image sideband is exactly zero")
+        figures["sideband_inband_db"] = db20(abs(sideband(in_i, in_q, +1)) / in_image)
+        figures["cg_inband_db"] = gain(flo + inband)
+    return figures
+
 
 def main():
     parser = cli.parser("Measure chain.txt from the receive chain bench.")
     parser.add_argument("--window", nargs=2, type=float, metavar=("T0", "T1"),
                         help="analysis window [T0, T1) in s (default: the last 400 ns)")
+    parser.add_argument("--length", type=float, default=WINDOW,
+                        help="length of the window that ends the run, s (default 400 ns)")
+    parser.add_argument("--inband", type=float,
+                        help="offset of an in-band tone for sideband_inband_db and cg_inband_db, Hz")
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm")
     args = parser.parse_args()
 
     vdd = cli.supply(args)
     waves = Waveforms(cli.folder(args) / "chain.txt")
     waves.require("emf", "vport", "vp", "outi", "outq", "ivdd", "il", "va", "vs", "vdsat", "bbmargin")
-    span = waves.window(*args.window) if args.window else waves.last(WINDOW)
-    cli.report(measure(waves, span, args.flo, args.rs, vdd))
+    span = waves.window(*args.window) if args.window else waves.last(args.length)
+    cli.report(measure(waves, span, args.flo, args.rs, vdd, args.inband))
 
 
 if __name__ == "__main__":

@@ -53,9 +53,9 @@ def loop_gain(vg, vfb, ivinj):
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
 
 
-def measure(folder):
+def measure(folder, states=STATES):
     figures = {}
-    for state in STATES:
+    for state in states:
         frequency, voltages = read_ac(folder / f"loop_{state}_v.txt")
         frequency_i, currents = read_ac(folder / f"loop_{state}_i.txt")
         if not np.array_equal(frequency, frequency_i):
@@ -66,15 +66,16 @@ def measure(folder):
         gain = loop_gain(voltages["vg"], voltages["vfb"], currents["ivinj"])
         figures[f"vector_margin_{state}"] = float(np.min(np.abs(1.0 + gain)))
         figures[f"loop_gain_peak_{state}_db"] = float(20 * np.log10(np.max(np.abs(gain))))
-    figures["vector_margin"] = min(figures[f"vector_margin_{state}"] for state in STATES)
+    figures["vector_margin"] = min(figures[f"vector_margin_{state}"] for state in states)
     return figures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Vector margin of the LNA loop from lna_loop's four files.")
+    parser = argparse.ArgumentParser(description="Vector margin from the loop_STATE_v.txt and loop_STATE_i.txt files.")
     parser.add_argument("--dir", help="folder of the AC files when SIGNOFF_DIR is unset")
+    parser.add_argument("--states", nargs="+", default=list(STATES), help="states of the loop (default: on off)")
     args = parser.parse_args()
-    cli.report(measure(cli.folder(args)))
+    cli.report(measure(cli.folder(args), args.states))
 
 
 if __name__ == "__main__":

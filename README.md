@@ -24,49 +24,12 @@ can compress the LNA.
 
 ## Results
 
-All figures are from schematic simulations, because the core is not drawn yet. They
-come from `signoff sim signoff/rio_fourpath.toml BENCH --corner CORNER` runs of
-each bench at the four corners, on the circuits of the commit that added this
-table, except where a row says otherwise. Worst is the worst over the corners the
-row is judged at. The mismatch rows are from the `signoff run` of commit 1548736,
-whose LO generator is the same.
-
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| function_tt, sideband at 915 MHz | ≥ 25 dB | 46.7 dB | 39.2 dB (ff_cold) | met |
-| image_890, sideband at 890 MHz | ≥ 25 dB | 46.8 dB | 37.9 dB (ff_cold) | met |
-| s11_915, S11 at fLO+2.5 MHz | ≤ −7 dB | −10.4 dB | −8.7 dB (ss_hot) | met |
-| s11_890 | ≤ −7 dB | −10.7 dB | −8.9 dB (ss_hot) | met |
-| cg_915, conversion gain | ≥ 18 dB | 25.6 dB | 25.0 dB (ss_hot) | met |
-| cg_890 | ≥ 18 dB | 25.7 dB | 25.1 dB (ss_hot) | met |
-| rej_915, rejection at P of fLO+50 MHz | ≥ 8 dB | 14.1 dB | 12.4 dB (ss_hot) | met |
-| rej_890 | ≥ 8 dB | 14.2 dB | 12.5 dB (ss_hot) | met |
-| power, tt | ≤ 38 mW | 28.5 mW | | met |
-| iq_phase, 30 mismatch samples (run of 1548736) | ≤ 3° | 0.24° (nominal) | 0.63° (sample 6) | met |
-| lo_duty_min, lo_duty_max | 23 to 27 % | 23.9 to 24.4 % | 23.1 % (ss_hot) | met |
-| lo_gap | ≥ 0 ps | 8.5 ps | 5.0 ps (ff_cold) | met |
-| fold3_wanted | 7.5 to 11.5 dB | 6.7 dB | 5.9 dB (ss_hot) | open |
-| fold3_image | 7.5 to 11.5 dB | 6.8 dB | 6.5 dB (ss_hot) | open |
-| lna_stability, vector margin (run of 1548736) | ≥ 0.5 | 0.97 | 0.97 | met |
-| startup, settling after a 1 µs supply ramp | ≤ 2 µs | 0.50 µs | 0.83 µs (ss_hot) | met |
-| nf, spot DSB at 1 MHz (estimate, tt only) | ≤ 7 dB | 6.4 dB | | met |
-| nf_stretch | ≤ 5 dB | 6.4 dB | | stretch, missed |
-| cg_model_1m, blocker_p1db, iip3_stretch | | | | model not built |
-
-The fold rows were run at tt and ss_hot only, where both miss. The project's own
-rows from the design review:
-
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| centre_915, centre_890 | −1 to 1 dB | 0.05 dB, 0.15 dB | 0.88 dB (890, ff_cold) | met |
-| s11_out_of_band_915, _890 | ≥ −5 dB | −4.6 dB | −5.7 dB (ss_hot) | open |
-| m1_current_915, _890 | 5.4 to 6.6 mA | 6.48 mA | 6.98 mA (ff_cold) | open |
-| va_margin_915, _890 | ≥ 0.2 V | 0.75 V | 0.50 V (ss_cold) | met |
-| bbamp_margin | ≥ 0.1 V | 0.25 V | 0.23 V (ss_hot) | met |
-| clock_skew | −3 to 3 ps | −0.46 ps | −1.28 ps (ff_cold) | met |
-| bank_dc | ≤ 10 mV | 0.54 mV | 1.1 mV (ff_cold) | met |
-
-Open rows are listed with their reasons in signoff/pending.
+The results table is doc/results.md. `make results` writes it from the spec/values.csv
+of a whole `signoff run signoff/rio_fourpath.toml` and names the commit that the run was
+made on, so no figure in it is typed by hand. Each row says whether its figures come
+from the schematic, the extracted core or the model. Rows that are still open are listed
+with their reasons and best figures in signoff/pending. The simulation time of the same
+run, by bench and corner, is in doc/ci_time.md (`make ci-time`).
 
 ## Ports
 
@@ -90,8 +53,9 @@ at fLO+Δ lands at +Δ on I + jQ.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level rio_fourpath.sp with the estimated wire loads |
 | benches/ | one ngspice deck a bench; benches/measure/ holds the measurement code the decks' post scripts run |
-| signoff/ | the sign-off configuration, the locked copy of the limits, and the pending list |
-| doc/ | the design review, design notes and records of runs too long for CI |
+| layout/ | the Magic script that draws the mixer core, and the script for its picture |
+| signoff/ | the sign-off configurations (the whole IP, and the drawn core alone), the locked copy of the limits, and the pending list |
+| doc/ | the design review, design notes, the offset budget, the generated results and CI-time tables, and records of runs too long for CI |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs we wrote, tests/faults/ planted-bug patches |
 
 ## Tools
@@ -111,6 +75,7 @@ make chain   # the chain at typical, LO 915 MHz, printing its figures
 make test    # the measurement code's tests
 ```
 
-`make signoff` runs the whole sign-off (minutes; CI runs it through `.ci/run`).
-`make lo-margin`, `make toggle` and `make chain-1m` record runs too long for CI in
-doc/records/ (none has been recorded yet).
+`make signoff` runs the whole sign-off (about half an hour on 8 cores; CI runs it
+through `.ci/run`, which prints the wall time of each stage). `make lo-margin`,
+`make toggle` and `make startup-full` record runs too long for CI in doc/records/,
+each naming the commit it was run on.
