@@ -52,7 +52,7 @@ xmpre1 bank1 pre vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror from ibgm, 42.5 uA
+* mirror from ibgm, 51 uA
 * Wide, so that at ss_cold the tails stay saturated and the ibgm sink in bias keeps
 * its Vds. At 5 um the tails lost 20% of their current there.
 xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

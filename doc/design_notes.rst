@@ -281,3 +281,30 @@ The crossings record reads fold3_wanted from 6.2 dB (ss, res and cap low, 1.62 V
 to 7.0 dB (ff, res and cap high, 1.98 V). The three runs at 1.62 V read 6.2 to
 6.4 dB whatever the process, so the supply, through the switch gate's swing above
 vcm + Vt, sets the figure, and the crossings add no new cause.
+
+The drawn core, with and without its wiring resistance
+-------------------------------------------------------
+
+The core is 683 um by 856 um (585,123 um^2). Its four slices are one cell placed
+four times about P, and the extraction puts 153 fF of wiring on P, against the 25 fF
+that the top level had estimated for all of P. That pulls the band down by about
+1.2 MHz more, so the centring current rose from 35 uA to 51 uA. At 47.5 uA
+centre_915 read -1.02 dB at ss_hot and centre_890 +0.71 dB at ff_cold, and the
+centring gm falls with temperature, so 51 uA splits that spread about zero.
+
+signoff/mixer_core.toml extracts the core with resistance. There the series
+resistance from P into each slice's 5 MHz bank reads 26.9 to 27.2 ohm at tt, where
+the capacitance-only extraction reads 15.3 ohm, the switch alone. The star branch,
+the straps and the bank plates therefore add about 11.8 ohm to each branch. The
+chain benches use the capacitance-only extraction, because a chain with resistance
+had not finished after 30 minutes at tt, against 10 minutes without. On the
+chain's figures the missing resistance matters most for the rejection at P, where
+|Z_P| at 50 MHz rises from |15 - j24| to |27 - j24| ohm, about 2 dB less rejection
+than the chain reports. In band it adds 12 ohm to some 400 ohm of ZL, and out of
+band n times 12 ohm, about 1 ohm, to the input impedance. The pending list keeps
+the chain on the resistive extraction open.
+
+A planted fault narrows one slice's strap from P (tests/faults/narrow_p_strap.patch)
+and moves that branch from 26.9 to 28.3 ohm, which the slice_r_spread row (3%)
+catches. The slice_c_spread row (1%) catches a bank unit left off its plate, which
+is 6.7% of Cb5.
