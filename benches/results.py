@@ -39,6 +39,13 @@ def pending_rows(path):
     return names
 
 
+def require_commit(commit):
+    """Stops unless commit names a commit of this repository."""
+    known = subprocess.run(["git", "cat-file", "-e", f"{commit}^{{commit}}"], cwd=ROOT, capture_output=True)
+    if known.returncode != 0:
+        sys.exit(f"{Path(sys.argv[0]).name}: {commit} is not a commit of this repository")
+
+
 def read_values(path):
     """{row: [(where, value, netlist)]} from a values.csv."""
     if not path.is_file():
@@ -106,10 +113,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "results.md")
     args = parser.parse_args()
 
-    known = subprocess.run(["git", "cat-file", "-e", f"{args.commit}^{{commit}}"], cwd=ROOT,
-                           capture_output=True)
-    if known.returncode != 0:
-        sys.exit(f"results.py: {args.commit} is not a commit of this repository")
+    require_commit(args.commit)
     rows = rows_of(CONFIG)
     values = read_values(args.values)
     judged = read_table(args.values.parent / "table.md")

@@ -20,6 +20,15 @@ def write_wrdata(path, time, columns):
         np.savetxt(out, data, fmt="% .8e", delimiter="  ", newline=" \n")
 
 
+def write_ac(path, frequency, vectors):
+    """Complex vectors the way wrdata writes an AC run: a real and an imaginary column each."""
+    lines = [" ".join(["frequency"] + [name for name in vectors for _ in range(2)])]
+    for k, value in enumerate(frequency):
+        fields = [value] + [part for vector in vectors.values() for part in (vector[k].real, vector[k].imag)]
+        lines.append(" ".join(f"{field:.10e}" for field in fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
 def charge(times, current):
     """Running integral of a current, as ngspice's integ() gives it."""
     steps = np.diff(times) * (current[1:] + current[:-1]) / 2

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from synth import run, write_wrdata
+from synth import run, write_ac, write_wrdata
 
 FLO = 915e6
 CLOCK = 1 / (2 * FLO)
@@ -49,14 +49,6 @@ def forced_file(path, gain=-2.2, swap=False, levels=None, step=2e-12):
     if swap:
         clk, clkb = clkb, clk
     write_wrdata(path, time, {"dcc": dcc, "clk": clk, "clkb": clkb})
-
-
-def write_ac(path, frequency, vectors):
-    lines = [" ".join(["frequency"] + [name for name in vectors for _ in range(2)])]
-    for k, value in enumerate(frequency):
-        fields = [value] + [part for vector in vectors.values() for part in (vector[k].real, vector[k].imag)]
-        lines.append(" ".join(f"{field:.10e}" for field in fields))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def ac_files(folder, rest=15.0, poles=(0.7e6, 60e6)):

@@ -7,6 +7,7 @@ import pytest
 
 from measure import loop
 from measure.waveform import MeasureError
+from synth import write_ac
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure" / "loop.py"
 
@@ -31,14 +32,6 @@ def test_voltage_run_alone_is_not_enough():
     # a low gate-side impedance makes the voltage ratio alone read far too high
     vg, vfb, ivinj = injections(10e-3, 1e3, 50.0)
     assert abs(-vfb / vg) > 2 * abs(loop.loop_gain(vg, vfb, ivinj))
-
-
-def write_ac(path, frequency, vectors):
-    lines = [" ".join(["frequency"] + [name for name in vectors for _ in range(2)])]
-    for k, value in enumerate(frequency):
-        fields = [value] + [part for vector in vectors.values() for part in (vector[k].real, vector[k].imag)]
-        lines.append(" ".join(f"{field:.10e}" for field in fields))
-    path.write_text("\n".join(lines) + "\n")
 
 
 def make_folder(folder, gain_on, gain_off):
