@@ -40,11 +40,9 @@ RUNS = {
 
 def commit():
     """The commit that a record stands for; refuses a tree whose circuits or benches differ from it."""
-    status = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff"],
-                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    # the deck copies of records running beside this one
-    changed = "\n".join(line for line in status.splitlines()
-                        if not line.startswith("?? benches/record_")).strip()
+    # the deck copies of records running beside this one are ignored by git
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff"],
+                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     if changed:
         sys.exit(f"record.py: cells/, benches/ or signoff/ differ from the last commit:\n{changed}")
     return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
