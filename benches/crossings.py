@@ -57,9 +57,9 @@ def simulate(config, bench, corner):
                "--out", str((BUILD / "crossings" / f"{bench}.{corner}").relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = (done.stdout + done.stderr).strip()
-    # signoff prints one summary line of figures for a run that gave them
-    ran = done.returncode == 0 and any(line.startswith(f"{bench} {corner}: ") and "=" in line
-                                       for line in output.splitlines())
+    # signoff prints one summary line of figures for a run that gave them, and exits
+    # non-zero when a row is missed as well as when the run fails
+    ran = any(line.startswith(f"{bench} {corner}: ") and "=" in line for line in output.splitlines())
     return f"$ {' '.join(command)}\n{output}", ran
 
 

@@ -31,6 +31,22 @@ from the schematic, the extracted core or the model. Rows that are still open ar
 with their reasons and best figures in signoff/pending. The simulation time of the same
 run, by bench and corner, is in doc/ci_time.md (`make ci-time`).
 
+## Layout
+
+The mixer core is drawn by layout/mixer_core.tcl from the kit's device generators
+(`make layout`, into build/layout/). Its four slices are one cell placed four times
+about the star node P, and the centring pairs and sinks sit common-centroid with
+dummies in a row below them. signoff/mixer_core.toml checks DRC, LVS and the match
+of the four slices on the core extracted with resistance. Every other bench that
+holds the core simulates it extracted with capacitance only (design notes).
+
+| Figure | Value | Source |
+|---|---|---|
+| mixer_core.area_um2 | 585,123 um^2 (683 um by 856 um) | `signoff run signoff/mixer_core.toml`, commit 117a738 |
+| wiring capacitance at P | 153 fF | the capacitors on P in the extraction of the same run |
+
+![The drawn mixer core](doc/mixer_core_layout.png)
+
 ## Ports
 
 | Port | Direction | Level | Function |
