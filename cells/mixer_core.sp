@@ -77,16 +77,23 @@ xmi0 bb1 bb0 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31
 * ss_cold through the bank resistors.
 xmtr tailr ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xmr nsink vcm tailr tailr sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-xmnref nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=11.9 l=4 nf=1 ad=3.451 as=3.451 pd=24.38 ps=24.38
+xmnrefa nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=5.95 l=4 nf=1 ad=1.7255 as=1.7255 pd=12.48 ps=12.48
+xmnrefb nsink nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=5.95 l=4 nf=1 ad=1.7255 as=1.7255 pd=12.48 ps=12.48
 xmnoff nsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bank sinks, 42 uA each, taking back the pairs' DC
+* bank sinks, taking back the pairs' DC
 * Long and wide, because their noise lands on the banks directly: at W/L = 4/1 their
 * flicker noise alone was 6 nV/sqrt(Hz) across the I banks at 1 MHz. Low-Vt, so
 * the reference diode's 0.7 V is close to the banks' 0.5 V. The reference is 0.1 um
-* narrower to make up the sinks' remaining 0.9% from their lower Vds.
-xmsink0 bb0 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsink1 bb1 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsink2 bb2 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsink3 bb3 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* narrower to make up the sinks' remaining 0.9% from their lower Vds. Sinks and
+* reference are drawn as 6 um halves, and the halves are written out here, because
+* two 6 um devices carry 1.3% more than one of 12 um, 16 mV on the banks.
+xmsink0a bb0 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink0b bb0 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink1a bb1 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink1b bb1 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink2a bb2 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink2b bb2 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink3a bb3 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink3b bb3 nsink vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends mixer_centre

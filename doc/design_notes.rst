@@ -308,3 +308,14 @@ A planted fault narrows one slice's strap from P (tests/faults/narrow_p_strap.pa
 and moves that branch from 26.9 to 28.3 ohm, which the slice_r_spread row (3%)
 catches. The slice_c_spread row (1%) catches a bank unit left off its plate, which
 is 6.7% of Cb5.
+
+The drawn sinks moved the banks by 16 mV
+----------------------------------------
+
+On the extracted core banks_dc read 16.4 mV at tt against 3.2 mV on the schematic.
+The layout draws each 12 um bank sink as two 6 um halves for the common centroid,
+but drew the 11.9 um reference as one device, and two 6 um devices carry about 1.3%
+more than one of 12 um. With 62 uA in each sink that is 0.8 uA, or 16 mV through
+the 20 kohm bank resistor. The reference is now two 5.95 um halves as well, and the
+schematic writes the halves out, so both views read 3.3 mV at tt (1.1 to 6.8 mV over
+the corners, extracted).

@@ -309,7 +309,8 @@ proc centre {xleft ytop} {
         nfet_01v8_lvt 6  4    1  bb1  nsink vss vss
         nfet_01v8_lvt 6  4    1  bb2  nsink vss vss
         nfet_01v8_lvt 6  4    1  bb3  nsink vss vss
-        nfet_01v8_lvt 11.9 4  1  nsink nsink vss vss
+        nfet_01v8_lvt 5.95 4  1  nsink nsink vss vss
+        nfet_01v8_lvt 5.95 4  1  nsink nsink vss vss
         nfet_01v8_lvt 6  4    1  bb3  nsink vss vss
         nfet_01v8_lvt 6  4    1  bb2  nsink vss vss
         nfet_01v8_lvt 6  4    1  bb1  nsink vss vss
