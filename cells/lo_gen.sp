@@ -149,11 +149,11 @@ xnne n edge n1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10
 xnnd n1 data vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pre-driver
-* The two stages share the non-overlap gap with the final inverter. 10/5 and 24/7
-* make lob fall a little later than it rises, so the gap stays 7 to 12 ps over the
-* corners, where the final inverter alone spreads from 6 ps (ff_cold) to 19 ps (ss_cold).
+* The two stages share the non-overlap gap with the final inverter. xp2p sets how
+* late each phase falls: into the drawn core 48 um left 22.8% phases at ss_hot and
+* 40 um a 0.8 ps gap at ff_cold, so 44 um splits the two margins.
 xp1p m n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp1n m n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2p lob m vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xp2p lob m vdd vdd sky130_fd_pr__pfet_01v8 w=44 l=0.15 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74
 xp2n lob m vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 .ends lo_gen_phase

@@ -319,3 +319,13 @@ more than one of 12 um. With 62 uA in each sink that is 0.8 uA, or 16 mV through
 the 20 kohm bank resistor. The reference is now two 5.95 um halves as well, and the
 schematic writes the halves out, so both views read 3.3 mV at tt (1.1 to 6.8 mV over
 the corners, extracted).
+
+The drawn core narrowed the phases at ss_hot
+--------------------------------------------
+
+With the extracted core on the phase lines, lo read a narrowest phase of 22.8% at
+ss_hot against the 23% limit, with a 19 ps gap, because the drawn final inverters
+and their wiring load the pre-driver more. The pre-driver's output PMOS sets how
+late each phase falls. At 40 um (from 48 um) the phases were 23.9% wide at ss_hot
+but the gap at ff_cold fell to 0.8 ps, and at 34 um two phases overlapped. At 44 um
+lo reads 23.3 to 24.6% and a gap of at least 4.1 ps over the four corners.
