@@ -3,6 +3,9 @@ chain_915: rio-fourpath receive chain, LO 915 MHz, 5 MHz setting
 .include chain.inc
 .control
 set tstop = 650n
+* at 10 ps the sideband read 32 dB at tt where 5 and 3 ps agree on 47 dB, because
+* the I/Q balance is set by the timing of the LO edges
+set tmax = 5p
 .include chain_run.inc
 .endc
 .end

@@ -1,14 +1,12 @@
-* Control lines of the chain decks: one coherent transient whose last 400 ns
-* benches/measure/chain.py reads. The deck sets tstop.
-* 5 ps step limit: at 10 ps the sideband read 32 dB at tt where 5 and 3 ps
-* agree on 47 dB, because the I/Q balance is set by the timing of LO edges.
+* Control lines of the chain decks: one coherent transient whose end
+* benches/measure/chain.py reads. The deck sets tstop and the step limit tmax.
 set num_threads=1
 save emf port xtop.p out_ip out_in out_qp out_qn xtop.xlna.a vvdd#branch lsrc#branch @m.xtop.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xtop.xbbi.xmip.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xbbi.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xtop.xbbi.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xbbi.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xtop.xbbq.xmip.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xbbq.xmip.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xtop.xbbq.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xbbq.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 10p $tstop 0 5p
+tran 10p $tstop 0 $tmax
 let ivdd = -vvdd#branch
 let il = lsrc#branch
 let vp = v(xtop.p)

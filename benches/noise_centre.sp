@@ -7,19 +7,17 @@ iib vdd ibias 100u
 xbias vdd 0 vdd ibias vg_lna vg_lna ibb_i ibb_q ibgm vcm pre bias
 rbbi ibb_i vdd 10k
 rbbq ibb_q vdd 10k
-xcentre vdd 0 vdd ibgm vcm bb0 bb1 bb2 bb3 mixer_centre
 
-* Each bank as the baseband sees it: its 27.3 pF, its 20 kohm to vcm, and the RF
-* side through the switches, about (pi^2/2)*250 ohm. That last part is noiseless
-* here because the LNA and the switches are counted on their own.
-xcb0 bb0 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
-xcb1 bb1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
-xcb2 bb2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
-xcb3 bb3 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
-xrb0 bb0 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21
-xrb1 bb1 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21
-xrb2 bb2 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21
-xrb3 bb3 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21
+* The whole core with every switch off, so the banks, their 20 kohm to vcm and the
+* centring transconductors are as drawn. The RF side, seen through the switches,
+* is about (pi^2/2)*250 ohm on each bank. That part is noiseless here because the
+* LNA and the switches are counted on their own.
+xcore vdd 0 vdd 0 0 vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3 mixer_core
+rlo0 vdd lob0 100
+rlo1 vdd lob1 100
+rlo2 vdd lob2 100
+rlo3 vdd lob3 100
+rp p vcm 1meg noisy=0
 rrf0 bb0 vcm 1.23k noisy=0
 rrf1 bb1 vcm 1.23k noisy=0
 rrf2 bb2 vcm 1.23k noisy=0
