@@ -37,10 +37,12 @@ xmsr vrr nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10
 
 * replica amplifier, 5 uA
 * It moves vg_lna until both PMOS diodes carry the same current. vg_lna, with xcrep
-* on it, is the one slow node, so the loop needs no other compensation.
+* on it, is the one slow node, so the loop needs no other compensation. The pair is
+* wide and low-Vt because at ss_cold its inputs sit near 0.77 V: a 4 um regular pair
+* left the tail 17 mV, and vg_lna was still creeping 1.5 us after the supply ramp.
 xmot otail nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoa om vra otail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmob vg_amp vrr otail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoa om vra otail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmob vg_amp vrr otail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmla om om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb vg_amp om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -185,7 +185,7 @@ the replica's PMOS diode carries the same current as an identical diode fed from
 ibias. The operating point now gives 6.22 to 6.42 mA over the four corners, and the
 chain reads 6.10 mA at ff_cold and 6.29 mA at ss_hot (signoff sim of chain_915).
 The amplifier's only slow node is vg_lna with its 1.8 pF, and bias_loop reads a
-vector margin of 0.96 at tt with a phase margin of 112 degrees.
+vector margin of 0.90 to 0.94 over the corners.
 
 The capacitance at P is twice its budget
 ----------------------------------------
@@ -329,3 +329,13 @@ and their wiring load the pre-driver more. The pre-driver's output PMOS sets how
 late each phase falls. At 40 um (from 48 um) the phases were 23.9% wide at ss_hot
 but the gap at ff_cold fell to 0.8 ps, and at 34 um two phases overlapped. At 44 um
 lo reads 23.3 to 24.6% and a gap of at least 4.1 ps over the four corners.
+
+The replica amplifier starved at ss_cold
+----------------------------------------
+
+In the whole run the start-up bench failed at ss_cold because the supply current was
+still rising 1.8 us after the ramp: vg_lna crept from 0.77 V to 0.84 V over a
+microsecond. The amplifier's inputs sit near 0.77 V there, and a 4 um regular-Vt
+pair left its tail 17 mV, so it delivered a fraction of a microamp. A 20 um low-Vt
+pair leaves the tail 81 mV, and in a bias and LNA transient vg_lna is settled 1 us
+after the ramp at ss_cold.

@@ -193,8 +193,11 @@ and the test or run that now covers it.
      - The design review named make lo-margin and make toggle as coverage, and
        no record existed.
      - serious
-     - The records are made and committed, each naming its commit.
-     - doc/records/
+     - The records are made and committed, each naming its commit:
+       lo-margin and startup-full (0.95 us at ss_hot) at 829492a, crossings at
+       504cd03. make toggle at 829492a did not finish within 30 minutes on the
+       extracted core and is recorded as a failure.
+     - doc/records/; pending row toggle_record
    * - T5
      - The README's results table disagreed with the run it named.
      - serious

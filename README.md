@@ -42,8 +42,8 @@ holds the core simulates it extracted with capacitance only (design notes).
 
 | Figure | Value | Source |
 |---|---|---|
-| mixer_core.area_um2 | 585,123 um^2 (683 um by 856 um) | `signoff run signoff/mixer_core.toml`, commit 117a738 |
-| wiring capacitance at P | 153 fF | the capacitors on P in the extraction of the same run |
+| mixer_core.area_um2 | 584,540 um^2 (about 683 um by 856 um) | `signoff run signoff/mixer_core.toml` at commit 504cd03, SIGNOFF PASS |
+| wiring capacitance at P | 153 fF | the capacitors on P in the capacitance-only extraction of `signoff sim` runs at commit 4da9a54 (the star is unchanged since) |
 
 ![The drawn mixer core](doc/mixer_core_layout.png)
 
@@ -94,4 +94,5 @@ make test    # the measurement code's tests
 `make signoff` runs the whole sign-off (about half an hour on 8 cores; CI runs it
 through `.ci/run`, which prints the wall time of each stage). `make lo-margin`,
 `make toggle` and `make startup-full` record runs too long for CI in doc/records/,
-each naming the commit it was run on.
+each naming the commit it was run on, failures too. `make crossings` runs the shortest
+bench of each block at the range crossings and records it in doc/records/crossings.md.
