@@ -31,11 +31,13 @@ def test_figures_and_verdicts(tmp_path):
         "gain,ss_hot,24.1,dB,schematic", "gain,tt,25.5,dB,schematic", "s11,tt,-6.0,dB,schematic"]))
     judged = results.read_table(table_file(tmp_path / "table.md", [
         "| Gain | at least 18 | 24.1 | dB | ss_hot | 24.1 | 25.5 | met on the schematic |",
-        "| Match | at most -7 | -6.0 | dB | tt | -6.0 | -6.0 | missed on the schematic |"]))
+        "| Match | at most -7 | -6.0 | dB | tt | -6.0 | -6.0 | missed on the schematic |",
+        "| Centre \\|V\\| | at most 1 | 0.5 | dB | tt | 0.5 | 0.5 | met on the schematic |"]))
     text = results.table(ROWS, values, judged, {"s11"})
     assert "| gain | at least 18 dB | 25.5 | 24.1 (ss_hot) | met on the schematic |" in text
     assert "| s11 | at most -7 dB | -6 | -6.0 (tt) | missed on the schematic (pending) |" in text
     assert "| duty | |  | | not run |" in text
+    assert judged["Centre \\|V\\|"][0] == "at most 1"
 
 
 @pytest.mark.parametrize("content", ["row,where,value\ngain,tt,1\n", "row,where,value,unit,netlist\ngain,tt,abc,dB,x\n",
