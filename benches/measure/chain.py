@@ -44,11 +44,13 @@ def measure(waves, span, flo, rs, vdd, inband=None):
             raise MeasureError(f"emf holds no tone at {freq:.9g} Hz")
         return abs(tone("vp", freq)) / abs(emf)
 
-    out_i = tone("outi", BASEBAND)
-    out_q = tone("outq", BASEBAND)
-    image = abs(sideband(out_i, out_q, -1))
-    if image == 0:
-        raise MeasureError("the image sideband is exactly zero")
+    # wanted over image sideband of I + jQ at a baseband offset
+    def sideband_db(offset, label):
+        out_i, out_q = tone("outi", offset), tone("outq", offset)
+        image = abs(sideband(out_i, out_q, -1))
+        if image == 0:
+            raise MeasureError(f"{label} image sideband is exactly zero")
+        return db20(abs(sideband(out_i, out_q, +1)) / image)
 
     def gain(freq):
         return db20(abs(tone("outi", freq - flo)) / (abs(tone("emf", freq)) / 2))
@@ -61,7 +63,7 @@ def measure(waves, span, flo, rs, vdd, inband=None):
         "s11_oob_db": db20(gamma(blocker)),
         "cg_db": gain(wanted),
         "cg_far_db": gain(flo + FAR),
-        "sideband_db": db20(abs(sideband(out_i, out_q, +1)) / image),
+        "sideband_db": sideband_db(BASEBAND, "the"),
         "rej_db": db20(transfer(wanted) / transfer(blocker)),
         "centre_db": db20(transfer(flo + 5e6) / transfer(flo - 5e6)),
         "power_mw": np.mean(waves.column("ivdd", span)) * vdd * 1e3,
@@ -72,12 +74,7 @@ def measure(waves, span, flo, rs, vdd, inband=None):
 
     # the 1 MHz channel's own tone
     if inband is not None:
-        in_i = tone("outi", inband)
-        in_q = tone("outq", inband)
-        in_image = abs(sideband(in_i, in_q, -1))
-        if in_image == 0:
-            raise MeasureError("the in-band tone's image sideband is exactly zero")
-        figures["sideband_inband_db"] = db20(abs(sideband(in_i, in_q, +1)) / in_image)
+        figures["sideband_inband_db"] = sideband_db(inband, "the in-band tone's")
         figures["cg_inband_db"] = gain(flo + inband)
     return figures
 
