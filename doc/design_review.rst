@@ -196,8 +196,10 @@ and the test or run that now covers it.
      - The records are made and committed, each naming its commit:
        lo-margin and startup-full (0.95 us at ss_hot) at 829492a, crossings at
        504cd03. make toggle at 829492a did not finish within 30 minutes on the
-       extracted core and is recorded as a failure.
-     - doc/records/; pending row toggle_record
+       extracted core and was recorded as a failure; with 120 minutes it ran
+       at ce94ff3 (en settles 1.02 us after it goes high, bw_sel within 2% at
+       once, 0.23 mV left at the I output).
+     - doc/records/
    * - T5
      - The README's results table disagreed with the run it named.
      - serious
