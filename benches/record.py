@@ -22,7 +22,7 @@ RUNS = {
     # the start-up bench with the 4.1 us transients it had before CI shortened them
     "startup-full": {
         "deck": "benches/startup.sp",
-        "edit": [(r"tran 50p 2\.8u", "tran 50p 4.1u")],
+        "edit": [(r"tran 50p 2\.8u ", "tran 50p 4.1u ")],
         "post": "python3 benches/measure/startup.py --flo 915e6",
         "corner": "ss_hot",
         "what": "startup bench with 4.1 us transients instead of 2.8 us, at ss_hot, the slowest corner to settle",

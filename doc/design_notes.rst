@@ -339,3 +339,25 @@ microsecond. The amplifier's inputs sit near 0.77 V there, and a 4 um regular-Vt
 pair left its tail 17 mV, so it delivered a fraction of a microamp. A 20 um low-Vt
 pair leaves the tail 81 mV, and in a bias and LNA transient vg_lna is settled 1 us
 after the ramp at ss_cold.
+
+The start-up run at ff_cold did not finish
+------------------------------------------
+
+In the CI run of 1883760 the start-up bench at ff_cold had not finished its two
+2.8 us transients after 50 minutes on the extracted core, where tt took 11
+minutes. Runs of the same deck by hand (ngspice's own counts, 1.6 us of the
+5 MHz setting): at tt every step was the 50 ps limit and none was rejected; at
+ff_cold the steps stayed at 50 ps until the supply passed about 1.4 V, then
+ngspice rejected 8700 steps and took 6.6 times as long. Each rejection is a Newton
+solve that did not converge in ngspice's 100 iterations, after which the step is
+cut to an eighth and grows again, so nearly every fast LO edge costs a failed
+solve. The same deck at ff and 27 C, or at tt and -40 C, hardly rejects a step, and
+looser tolerances, Gear integration, a larger gmin or shunt capacitors did not
+change the count. Smaller step limits did: 40 and 30 ps were no quicker, 20 ps
+rejected a quarter as many steps, and 15 ps none, and was the quickest (2.3 times
+quicker than 50 ps at ff_cold; at tt it would cost 2.5 times). The deck now limits
+the step to 15 ps above 1.9 V, which only ff_cold reaches, and keeps 50 ps at the
+other corners. The whole bench at ff_cold then took 32 minutes with one other run
+beside it and read 0.446 us in both settings (signoff sim at ff_cold); the 5 MHz
+run of the 50 ps deck in CI had read 0.447 us. At tt the bench reads 0.62075 us as
+before. The run is still the longest of CI (the ci_time row).
