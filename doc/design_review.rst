@@ -141,7 +141,10 @@ and the test or run that now covers it.
        the CI time.
      - serious
      - The start-up deck runs 2.8 us with a looser tolerance, and make
-       startup-full records the 4.1 us runs. .ci/run prints each stage's time.
+       startup-full records the 4.1 us runs. On the extracted core a 50 ps
+       step failed Newton at nearly every LO edge at ff_cold; a 15 ps step
+       there brought that run to 30 minutes in CI (56 minutes wall in all,
+       from 76). .ci/run prints each stage's time.
      - doc/ci_time.md (make ci-time); pending row ci_time while the aim is missed
    * - D3
      - A capacitance-only extraction keeps the schematic's switch resistance

@@ -91,7 +91,7 @@ make chain   # the chain at typical, LO 915 MHz, printing its figures
 make test    # the measurement code's tests
 ```
 
-`make signoff` runs the whole sign-off (about an hour on 8 cores; CI runs it
+`make signoff` runs the whole sign-off (52 minutes on 8 cores in the CI run of 376387a; CI runs it
 through `.ci/run`, which prints the wall time of each stage). `make lo-margin`,
 `make toggle` and `make startup-full` record runs too long for CI in doc/records/,
 each naming the commit it was run on, failures too. `make crossings` runs the shortest
