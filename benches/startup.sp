@@ -34,11 +34,11 @@ cqn out_qn 0 1p
 
 * Step limit. A 50 ps step resolves the LO well enough for a settling time; at tt
 * no step was rejected in 1.6 us, and ss_hot and ss_cold ran as fast as tt in CI.
-* At 1.98 V and -40 C the LO's edges are so
-* fast that a 50 ps step fails Newton's 100 iterations at nearly every edge once the
-* supply is up (8700 rejected steps in 1.6 us, 6.6 times the run time of tt); 30 and
-* 40 ps fail almost as often, 20 ps a quarter as often, and 15 ps never, which makes
-* it the quickest there (design notes). ff_cold is the only corner above 1.9 V.
+* At 1.98 V and -40 C the LO's edges are so fast that a 50 ps step fails Newton's
+* 100 iterations at nearly every edge once the supply is up (8700 rejected steps in
+* 1.6 us, 6.6 times the run time of tt); 30 and 40 ps fail almost as often, 20 ps a
+* quarter as often, and 15 ps never, which made it the quickest there (design
+* notes). ff_cold is the only corner above 1.9 V.
 .csparam tmax_step = {vdd > 1.9 ? 15e-12 : 50e-12}
 
 .control

@@ -351,13 +351,17 @@ ff_cold the steps stayed at 50 ps until the supply passed about 1.4 V, then
 ngspice rejected 8700 steps and took 6.6 times as long. Each rejection is a Newton
 solve that did not converge in ngspice's 100 iterations, after which the step is
 cut to an eighth and grows again, so nearly every fast LO edge costs a failed
-solve. The same deck at ff and 27 C, or at tt and -40 C, hardly rejects a step, and
-looser tolerances, Gear integration, a larger gmin or shunt capacitors did not
-change the count. Smaller step limits did: 40 and 30 ps were no quicker, 20 ps
-rejected a quarter as many steps, and 15 ps none, and was the quickest (2.3 times
-quicker than 50 ps at ff_cold; at tt it would cost 2.5 times). The deck now limits
-the step to 15 ps above 1.9 V, which only ff_cold reaches, and keeps 50 ps at the
-other corners. The whole bench at ff_cold then took 32 minutes with one other run
-beside it and read 0.446 us in both settings (signoff sim at ff_cold); the 5 MHz
+solve. The same deck at ff and 27 C, or at tt and -40 C, hardly rejects a step.
+Looser tolerances (abstol, vntol, trtol), a higher itl4 and Gear integration did
+not lower the count; runs with a larger gmin, shunt capacitors (cshunt) and a
+damped trapezoid (xmu 0.3) were stopped unfinished after running longer than the
+plain deck, so their counts are not known. Smaller step limits did lower it: 40
+and 30 ps rejected almost as many steps, 20 ps a quarter as many, and 15 ps none,
+and 15 ps was the quickest of them at ff_cold, at least 2.3 times quicker than
+50 ps (its run had more runs beside it). At tt a 15 ps limit would take 3.3 times
+as many steps. The deck now limits the step to 15 ps above 1.9 V, which only
+ff_cold reaches, and keeps 50 ps at the other corners. The whole bench at ff_cold
+then took 32 minutes, with the tt run beside it for its first 11, and read
+0.446 us in both settings (signoff sim at ff_cold); the 5 MHz
 run of the 50 ps deck in CI had read 0.447 us. At tt the bench reads 0.62075 us as
 before. The run is still the longest of CI (the ci_time row).
