@@ -116,8 +116,8 @@ and the test or run that now covers it.
      - serious
      - chain_915_1m runs the 1 MHz setting on transistors at every corner, with
        an in-band tone at fLO+625 kHz (see D1).
-     - chain_915_1m; rows function_1m and the bank-ratio goals; the agreement
-       with the model is on the pending list
+     - chain_915_1m; rows function_1m and the bank-ratio goals; goals
+       model_1m_agreement_*_db against the model at fLO+625 kHz
    * - S5
      - No planned run measured S11 with the extracted core.
      - serious
@@ -132,9 +132,11 @@ and the test or run that now covers it.
      - serious
      - chain_915_1m has an in-band tone at fLO+625 kHz with a 1.6 us window,
        and its gain at fLO+2.5 MHz is compared with chain_915's at fLO+17.5 MHz,
-       where the bank ratio (15 + 91)/15 puts the same response.
+       where the bank ratio (15 + 91)/15 puts the same response. The model's
+       gain at the same in-band tone is held within 1 dB of it.
      - chain_915_1m at every corner; rows function_1m and cg_1m_*, cg_far_*;
-       goals bank_ratio_*_db (within 1.5 dB)
+       goals bank_ratio_*_db (within 1.5 dB) and model_1m_agreement_*_db
+       (within 1 dB)
    * - D2
      - Two 4.1 us start-up transients took 42 minutes at ff_cold, and the
        extracted core, the 1 MHz chain at every corner and the model add to
@@ -166,8 +168,11 @@ and the test or run that now covers it.
        extracted netlist renumbers.
      - serious
      - The switch resistance is read at the core's ports from two operating
-       points with a 50 uA step circulating from P to bank 0.
-     - noise on the extracted core
+       points with a 50 uA step circulating from P to bank 0. The model bench
+       measures every block value at ports at the corner: the switch
+       conductance from two drops across it, every capacitance from an AC
+       admittance, and no parameter is fitted to a chain figure.
+     - noise and model on the extracted core; tests/test_model.py
    * - T1
      - fold3_wanted and fold3_image miss at all four corners (5.9 to 6.8 dB),
        not only at tt and ss_hot.

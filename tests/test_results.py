@@ -64,3 +64,18 @@ def test_missing_values_fail(tmp_path):
     assert done.returncode != 0
     assert "missing" in done.stderr
     assert not (tmp_path / "out.md").exists()
+
+
+def test_readme_block_replaced_once():
+    text = f"intro\n{results.README_START}\nold table\n{results.README_END}\nrest\n"
+    new = results.readme_block(text, "| a | b |", "abc1234", "a run")
+    assert "old table" not in new
+    assert "| a | b |" in new and "abc1234 (a run)" in new
+    assert new.startswith("intro\n") and new.endswith("rest\n")
+    assert results.readme_block(new, "| c |", "def5678", "again").count("| c |") == 1
+
+
+@pytest.mark.parametrize("text", ["no markers\n", f"{results.README_START}\n", f"{results.README_START}\n{results.README_END}\n{results.README_END}\n"])
+def test_readme_block_needs_its_markers(text):
+    with pytest.raises(SystemExit):
+        results.readme_block(text, "| a |", "abc1234", "run")
