@@ -3,6 +3,23 @@
 // block simulations at the corner. Voltages and currents are deviations from the
 // operating point, so the model starts settled.
 
+// Straight-line lookup in the evenly spaced tables of rio_parameters
+package rio_tables;
+  // index of the table's segment that holds x, clamped to the ends, and x's fraction along it
+  function automatic int segment(input real x, input real start, input real step, input int points,
+                                 output real fraction);
+    real position;
+    int index;
+    position = (x - start) / step;
+    index = int'($floor(position));
+    if (index < 0) index = 0;
+    if (index > points - 2) index = points - 2;
+    fraction = position - index;
+    return index;
+  endfunction
+endpackage
+
+
 // LO generator: the four switch-gate waveforms as simulated, one LO period long
 module lo_gen
   import rio_parameters::*;
@@ -29,6 +46,7 @@ endmodule
 // rf_in is 1/gm + n*ZL through the same equations as in the circuit.
 module lna
   import rio_parameters::*;
+  import rio_tables::*;
 (
   input  logic clk,
   input  logic rst,
@@ -48,13 +66,10 @@ module lna
   real x_last;
 
   function automatic real curve(input real vs);
-    real position;
+    real fraction;
     int i;
-    position = (vs - CURVE_START) / CURVE_STEP;
-    i = int'($floor(position));
-    if (i < 0) i = 0;
-    if (i > CURVE_POINTS - 2) i = CURVE_POINTS - 2;
-    return CURVE[i] + (position - i) * (CURVE[i + 1] - CURVE[i]);
+    i = segment(vs, CURVE_START, CURVE_STEP, CURVE_POINTS, fraction);
+    return CURVE[i] + fraction * (CURVE[i + 1] - CURVE[i]);
   endfunction
 
   // drain current's departure from its small-signal value, and its slope
@@ -163,6 +178,7 @@ endmodule
 // swing. The banks are eliminated into a Norton equivalent at P for the LNA's solve.
 module mixer_core
   import rio_parameters::*;
+  import rio_tables::*;
 (
   input  logic clk,
   input  logic rst,
@@ -185,14 +201,14 @@ module mixer_core
   real wide_drive [4];
   real wide_divisor [4];
 
+  // held at the table's ends, so it never goes negative below the sweep
   function automatic real switch_conductance(input real gate_voltage);
-    real position;
+    real fraction;
     int i;
-    position = (gate_voltage - SWITCH_START) / SWITCH_STEP;
-    i = int'($floor(position));
-    if (i < 0) return SWITCH_G[0];
-    if (i > SWITCH_POINTS - 2) return SWITCH_G[SWITCH_POINTS - 1];
-    return SWITCH_G[i] + (position - i) * (SWITCH_G[i + 1] - SWITCH_G[i]);
+    i = segment(gate_voltage, SWITCH_START, SWITCH_STEP, SWITCH_POINTS, fraction);
+    if (fraction < 0.0) fraction = 0.0;
+    if (fraction > 1.0) fraction = 1.0;
+    return SWITCH_G[i] + fraction * (SWITCH_G[i + 1] - SWITCH_G[i]);
   endfunction
 
   always_comb begin
@@ -260,6 +276,7 @@ endmodule
 // then its pole
 module bbamp
   import rio_parameters::*;
+  import rio_tables::*;
 (
   input  logic clk,
   input  logic rst,
@@ -270,13 +287,10 @@ module bbamp
   real held;
 
   function automatic real transfer(input real vin);
-    real position;
+    real fraction;
     int i;
-    position = (vin - AMP_START) / AMP_STEP;
-    i = int'($floor(position));
-    if (i < 0) i = 0;
-    if (i > AMP_POINTS - 2) i = AMP_POINTS - 2;
-    return AMP_CURVE[i] + (position - i) * (AMP_CURVE[i + 1] - AMP_CURVE[i]) - AMP_CURVE_ZERO;
+    i = segment(vin, AMP_START, AMP_STEP, AMP_POINTS, fraction);
+    return AMP_CURVE[i] + fraction * (AMP_CURVE[i + 1] - AMP_CURVE[i]) - AMP_CURVE_ZERO;
   endfunction
 
   always_ff @(posedge clk)

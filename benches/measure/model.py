@@ -22,11 +22,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import cli, rf
+from measure import blocks, cli, rf
 from measure.waveform import MeasureError, Waveforms
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 STEPS = 256
 
@@ -41,23 +40,14 @@ SMALL = 2e-3
 
 
 def simulate(deck, folder, parameters):
-    """Runs one block deck with the run's header and cells; returns its output."""
-    text = (BENCHES / deck).read_text()
-    text = text.replace(".include header.spice", f'.include "{os.environ["SIGNOFF_HEADER"]}"')
-    text = text.replace(".include cells.spice", f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    text = text.replace(".include ../cells/", f".include {ROOT}/cells/")
-    for name, value in parameters.items():
-        text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value:.10g}", text)
-        if count != 1:
-            raise MeasureError(f"{deck} has no .param {name}")
-    path = folder / deck
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{path.stem}.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", output):
-        raise MeasureError(f"{deck} failed in ngspice; see {path.stem}.log")
-    return output
+    """Runs one block deck with its .param values set; returns its output."""
+    def prepare(text):
+        for name, value in parameters.items():
+            text, count = re.subn(rf"(?m)^(\.param .*\b{name}=)\S+", rf"\g<1>{value:.10g}", text)
+            if count != 1:
+                raise MeasureError(f"{deck} has no .param {name}")
+        return text
+    return blocks.run_block(deck, folder, prepare)
 
 
 def figure(text, name):
@@ -340,7 +330,7 @@ def build(folder):
                "--top-module", "testbench", "-o", "model", str(package),
                str(MODEL / "rio_fourpath.sv"), str(MODEL / "testbench.sv")]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "CFLAGS": "-O2", "MAKEFLAGS": "-j1"})
+                          env={**os.environ, "MAKEFLAGS": "-j1"})
     (folder / "verilator.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (build_dir / "model").is_file():
         raise MeasureError("the model did not build; see verilator.log")
@@ -381,10 +371,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--flo", type=float, required=True, help="LO frequency, Hz")
     args = parser.parse_args()
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
-        if not os.environ.get(name):
-            raise MeasureError(f"{name} is not set; run this through the model bench")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = blocks.run_folder("model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     flo = args.flo
 

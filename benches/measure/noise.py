@@ -13,16 +13,14 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import cli
+from measure import blocks, cli
 from measure.waveform import MeasureError
 
-BENCHES = Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
 HARMONICS = (1, 3, 5)
 MIXER_GAIN = 2 * math.sin(math.pi / 4) / (math.pi / 4)
@@ -63,27 +61,14 @@ def figures_of(text, names):
 
 def simulate(deck, folder, flo):
     """Run one of the noise decks with the run's header and cells, and return its output."""
-    text = (BENCHES / deck).read_text()
-    text = text.replace(".include header.spice", f'.include "{os.environ["SIGNOFF_HEADER"]}"')
-    text = text.replace(".include cells.spice", f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    text = text.replace("let flo = 915e6", f"let flo = {flo:.10g}")
-    path = folder / deck
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{path.stem}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        raise MeasureError(f"{deck} failed in ngspice; see {path.stem}.log")
-    return done.stdout
+    return blocks.run_block(deck, folder, lambda text: text.replace("let flo = 915e6", f"let flo = {flo:.10g}"))
 
 
 def main():
     parser = argparse.ArgumentParser(description="Spot DSB noise figure estimate from .noise of the blocks.")
     parser.add_argument("--flo", type=float, required=True, help="LO frequency, Hz")
     args = parser.parse_args()
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
-        if not os.environ.get(name):
-            raise MeasureError(f"{name} is not set; run this through the noise bench")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = blocks.run_folder("noise", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"))
 
     names = [f"s_{part}_{k}" for part in ("total", "source") for k in HARMONICS]
     lna = figures_of(simulate("noise_lna.sp", folder, args.flo), names)

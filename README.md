@@ -120,6 +120,8 @@ make chain   # the chain at typical, LO 915 MHz, printing its figures
 make test    # the measurement code's tests
 ```
 
+`make model` runs the model bench at typical in the same way.
+
 `make signoff` runs the whole sign-off (52 minutes on 8 cores in the CI run of 376387a; CI runs it
 through `.ci/run`, which prints the wall time of each stage). `make lo-margin`,
 `make toggle`, `make startup-full` and `make model-records` record runs too long for CI
