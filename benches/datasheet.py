@@ -42,6 +42,14 @@ def fail(message):
     sys.exit(f"datasheet.py: {message}")
 
 
+def run_path(path):
+    """A run's file as named inside its clone: from its build folder on, wherever the clone was."""
+    parts = Path(path).resolve().parts
+    if "build" in parts:
+        return str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]))
+    return shown(path)
+
+
 def shown(path):
     """A path as the datasheet names it: from the repository's top when inside it."""
     path = Path(path).resolve()
@@ -341,7 +349,7 @@ def area(config, report):
     library = tomllib.loads(config.read_text()).get("library", {}).get("cells", [])
     undrawn = [cell for cell in library if cell not in drawn]
     text = (f"The drawn mixer core covers {number(square_mm)} mm2. The figure is {CORE}.area_um2 of the drawn "
-            f"layout, from the report {shown(report)} of `signoff run signoff/mixer_core.toml`, verdict {verdict}")
+            f"layout, from the report {run_path(report)} of `signoff run signoff/mixer_core.toml`, verdict {verdict}")
     text += f", on the layout whose SHA-256 begins {layout}." if layout else "."
     if undrawn:
         text += (f" The blocks {', '.join(undrawn[:-1])} and {undrawn[-1]} are not drawn yet, so no area is given "
@@ -353,8 +361,10 @@ def area(config, report):
 def pictures(folder, records, out):
     """The plots with their captions; a missing picture or record fails."""
     found = plots.read_records(records)
-    named = {record: comments[0][:1].lower() + comments[0][1:] if comments[0][1:2].islower() else comments[0]
-             for record, (comments, _) in found.items()}
+    named = {}
+    for record, (comments, _) in found.items():
+        first = comments[0].removesuffix("; do not edit.").rstrip(".")
+        named[record] = first[:1].lower() + first[1:] if first[1:2].islower() else first
     entries = [(png, f"{what}. From the {kind}, drawn by benches/plots.py from {shown(records / record)} "
                      f"({named[record]}).")
                for png, record, kind, what in plots.FIGURES]

@@ -39,6 +39,8 @@ let gm_gate = (i(vrf)[2] - i(vrf)[0]) / 4m
 echo "gm_gate = $&gm_gate"
 
 * three excitations at fLO: p, rf_in, g
+* Node A has no port, so its voltage is read by name. The LNA is never drawn, so the
+* name cannot be renumbered by an extraction.
 foreach drive p rf_in g
   if $drive eq p
     alter vp acmag = 1

@@ -146,7 +146,9 @@ and the test or run that now covers it.
        startup-full records the 4.1 us runs. On the extracted core a 50 ps
        step failed Newton at nearly every LO edge at ff_cold; a 15 ps step
        there brought that run to 30 minutes in CI (56 minutes wall in all,
-       from 76). .ci/run prints each stage's time.
+       from 76). The model bench adds 2 to 3 minutes a corner and its fault
+       as much again, and CI took 62 minutes at 9d89ead. .ci/run prints each
+       stage's time.
      - doc/ci_time.md (make ci-time); pending row ci_time while the aim is missed
    * - D3
      - A capacitance-only extraction keeps the schematic's switch resistance
