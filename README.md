@@ -93,7 +93,11 @@ run's netlist, with the mixer core extracted, and measures it at its ports: M1's
 the LNA's admittances from three AC runs, the switch conductance from two drops across
 it, the bank admittances, the gates from a transient with the LO generator running, and
 the amplifier's transfer and pole. It then writes the parameters as a SystemVerilog
-package into its run folder, builds the model and runs it. `make model-records` records
+package into its run folder, builds the model and runs it. It prints cg_5m_db and
+s11_5m_db at fLO+2.5 MHz in the 5 MHz setting, cg_1m_db at fLO+250 kHz and
+cg_1m_inband_db at fLO+625 kHz in the 1 MHz setting, blocker_p1db_dbm for a blocker at
+fLO+10 MHz against the fLO+250 kHz tone, and iip3_dbm from two tones at fLO+1.5 and
++2 MHz in the 5 MHz setting, read at the product at 1 MHz with -40 and -34 dBm a tone. `make model-records` records
 the sweeps too long for CI in doc/records/: gain and S11 against offset in both
 settings, the blocker desensitization curve and the two-tone sweep.
 
