@@ -134,6 +134,7 @@ def main():
     rows = rows_of(CONFIG)
     values = read_values(args.values)
     judged = read_table(args.values.parent / "table.md")
+    pending = pending_rows(PENDING)
     unknown = sorted(set(values) - set(rows))
     if unknown:
         sys.exit(f"results.py: {args.values} has rows that the configuration lacks: {unknown}")
@@ -145,12 +146,12 @@ def main():
             "schematic' while any block of a bench is a schematic: every bench that holds the mixer core "
             "simulates its capacitance-only extraction, and the other blocks as schematics. Open rows are "
             "listed with their reasons in signoff/pending.\n\n"
-            + table(rows, values, judged, pending_rows(PENDING)) + "\n")
+            + table(rows, values, judged, pending) + "\n")
     args.out.write_text(text)
 
     # the specification's own rows in the README
     locked = {name: rows[name] for name in rows_of(LIMITS)}
-    args.readme.write_text(readme_block(args.readme.read_text(), table(locked, values, judged, pending_rows(PENDING)),
+    args.readme.write_text(readme_block(args.readme.read_text(), table(locked, values, judged, pending),
                                         args.commit, args.run))
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import model
+from measure import blocks, model
 from measure.waveform import MeasureError
 
 OMEGA = 2 * math.pi * 915e6
@@ -148,8 +148,8 @@ def test_ac_magnitude_garbled(tmp_path, text):
         model.ac_magnitude(path)
 
 
-def test_figure_needs_exactly_one_number():
-    assert model.figure("gm_gate = 0.08\n", "gm_gate") == 0.08
+def test_printed_needs_exactly_one_number():
+    assert blocks.printed("gm_gate = 0.08\n", "gm_gate") == 0.08
     for text in ("", "gm_gate = 0.08\ngm_gate = 0.09\n", "gm_gate = nan\n", "gm_gate = x\n"):
         with pytest.raises(MeasureError):
-            model.figure(text, "gm_gate")
+            blocks.printed(text, "gm_gate")

@@ -1,5 +1,6 @@
 """Block decks run by a command bench through the run's header and cells."""
 
+import math
 import os
 import re
 import subprocess
@@ -28,6 +29,20 @@ def run_block(deck, folder, prepare=None):
     if done.returncode != 0 or re.search(r"(?im)^\s*error", output):
         raise MeasureError(f"{deck} failed in ngspice; see {path.stem}.log")
     return done.stdout
+
+
+def printed(text, name):
+    """The one finite number that a deck printed as 'name = value'."""
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"a block deck printed {len(found)} values of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {found[0]} is not finite")
+    return value
 
 
 def run_folder(bench, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):

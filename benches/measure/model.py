@@ -50,19 +50,6 @@ def simulate(deck, folder, parameters):
     return blocks.run_block(deck, folder, prepare)
 
 
-def figure(text, name):
-    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasureError(f"a block deck printed {len(found)} values of {name}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{name} = {found[0]} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} = {found[0]}")
-    return value
-
-
 def columns(path, names):
     waves = Waveforms(path)
     return [waves.column(name) for name in names]
@@ -137,7 +124,7 @@ def lna_parameters(folder, op, flo):
              - interpolate(vs, current, op["vs0"] - 0.5e-3)) / 1e-3
     if not slope < 0:
         raise MeasureError(f"M1's current rises with its source voltage ({slope:.4g} S)")
-    gm_gate = figure(text, "gm_gate")
+    gm_gate = blocks.printed(text, "gm_gate")
 
     # three AC runs: p, rf_in and g driven in turn
     runs = {}
@@ -238,7 +225,7 @@ def core_parameters(folder, op, flo):
     gates = one_period(time, phases, flo)
     return {
         "switch_start": grid[0], "switch_step": grid[1] - grid[0], "switch": switch,
-        "c_p": figure(text, "c_p"), "g_p": figure(text, "g_p"),
+        "c_p": blocks.printed(text, "c_p"), "g_p": blocks.printed(text, "g_p"),
         "g_bank": g_bank, "c_bank": c_bank,
         "g_select": select, "c_wide": wide_c, "g_wide": wide_g, "gates": gates,
         "ron": 1 / switch[-1],
@@ -257,7 +244,7 @@ def bbamp_parameters(folder, op, step):
         "amp_curve": vout, "amp_start": vin[0], "amp_step": spacing,
         "amp_zero": interpolate(vin, vout, 0.0), "amp_gain": magnitude[0], "amp_pole": pole,
         "amp_decay": math.exp(-2 * math.pi * pole * step),
-        "amp_current": figure(text, "amp_current"),
+        "amp_current": blocks.printed(text, "amp_current"),
     }
 
 
@@ -377,7 +364,7 @@ def main():
 
     # block simulations
     text = simulate("model_lna_op.sp", folder, {})
-    op = {name: figure(text, name) for name in ("vs0", "vg0", "vcm0", "ilna", "bias_w")}
+    op = {name: blocks.printed(text, name) for name in ("vs0", "vg0", "vcm0", "ilna", "bias_w")}
     op["vdd"] = vdd
     lna = lna_parameters(folder, op, flo)
     lna["vs0"] = op["vs0"]
@@ -443,8 +430,8 @@ def main():
         "bbamp_pole_mhz": amp["amp_pole"] / 1e6,
         "power_bias_mw": op["bias_w"] * 1e3,
         "power_lna_mw": op["ilna"] * vdd * 1e3,
-        "power_lo_mw": figure(lo_text, "lo_current") * vdd * 1e3,
-        "power_core_mw": figure(lo_text, "core_current") * vdd * 1e3,
+        "power_lo_mw": blocks.printed(lo_text, "lo_current") * vdd * 1e3,
+        "power_core_mw": blocks.printed(lo_text, "core_current") * vdd * 1e3,
         "power_bbamp_mw": 2 * amp["amp_current"] * vdd * 1e3,
     })
 

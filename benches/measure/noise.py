@@ -45,17 +45,10 @@ def compose(lna_total, lna_source, ron, bbamp, kelvin):
 
 
 def figures_of(text, names):
-    found = {}
-    for name in names:
-        match = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
-        if len(match) != 1:
-            raise MeasureError(f"the noise decks printed {len(match)} values of {name}")
-        try:
-            found[name] = float(match[0])
-        except ValueError:
-            raise MeasureError(f"{name} = {match[0]} is not a number") from None
-        if not math.isfinite(found[name]) or found[name] < 0:
-            raise MeasureError(f"{name} = {match[0]} is not a noise density or resistance")
+    found = {name: blocks.printed(text, name) for name in names}
+    for name, value in found.items():
+        if value < 0:
+            raise MeasureError(f"{name} = {value} is not a noise density or resistance")
     return found
 
 
