@@ -369,10 +369,11 @@ before. The run is still the longest of CI (the ci_time row).
 The model grew without bound after a microsecond
 ------------------------------------------------
 
-The first model read the 5 MHz setting within 0.2 dB of chain_915 over 1.1 us, but
-in the 1 MHz runs, 3.2 us of settling, P reached hundreds of volts. The eigenvalues
-of the model's own linear equations (the LNA with a resistor at P) showed one real
-pole at +1.1e7 per second, a growth time of 93 ns. The LNA's core admittance is
+The first model, with parameters from `signoff sim` of the model bench at tt on the
+extracted core before bd5fa17, read the 5 MHz setting within 0.2 dB of chain_915 over
+1.1 us, but in the 1 MHz runs, 3.2 us of settling, P reached hundreds of volts. The
+eigenvalues of the model's own linear equations with those parameters (the LNA with a
+resistor at P) showed one real pole at +1.1e7 per second, a growth time of 93 ns. The LNA's core admittance is
 measured at fLO, and its gate row has a real part of about 20 uS there, which the
 device's transcapacitances give at RF. Kept as a conductance it also acts at DC,
 where it made the gate divide node A negatively (vg near -0.13 vA) and closed a
@@ -383,8 +384,9 @@ loads P, and the gate's susceptance, 4.5 mS at fLO, is kept.
 The switch's DC sweep took a quarter of an hour under the sign-off
 ------------------------------------------------------------------
 
-By hand the sweep of switch 0's driver input, 1801 points twice, took seconds. Under
-`signoff sim` the simulator settings that the sign-off supplies made ngspice restart
+By hand (ngspice on the deck the bench had written, at tt) the sweep of switch 0's
+driver input, 1801 points twice, took seconds. Under `signoff sim` at tt the simulator
+settings that the sign-off supplies made ngspice restart
 every point of this sweep from gmin stepping, and the bench ran 14 minutes before it
 was stopped. The switch's conductance now comes from a slow ramp of the driver input
 in two transients, with P held 5 mV above and below vcm. The gate's displacement
@@ -393,7 +395,17 @@ current is the same in both and drops out of their difference.
 The bank admittances moved vcm
 ------------------------------
 
-The first core deck drove each bank through a probe that returned to vcm. At 30 MHz
-in the 1 MHz setting the drive current, about 24 mA a volt, moved vcm itself through
+The first core deck drove each bank through a probe that returned to vcm. In a hand
+run of that deck at tt on the extracted core, at 30 MHz in the 1 MHz setting the drive current, about 24 mA a volt, moved vcm itself through
 its 10 nF by some 13 mV, and each undriven bank seemed to take the same 0.37 mS from
 the driven one. The probes now return to ground at vcm's operating point.
+
+Three tones where one was asked for
+-----------------------------------
+
+The first model testbench read its tone arguments through format strings built at run
+time, and under Verilator the first tone's offset and amplitude were taken for all
+three, so a single-tone run drove three equal tones (an EMF phasor of 6 mV where 2 mV
+was asked, in the first model run at tt). Each argument is now read through its own
+literal format string.
+
