@@ -3,12 +3,13 @@
 SIGNOFF_CONFIG := signoff/rio_fourpath.toml
 PYTHON ?= python3
 
-.PHONY: all deps chain model test layout layout-png signoff results plots ci-time lo-margin toggle startup-full crossings model-records clean
+.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle startup-full crossings model-records clean
 
 all: test chain
 
+# the tests draw the plots too, so they need matplotlib
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt -r requirements-plot.txt
 
 # chain at typical, LO 915 MHz, printing its figures
 chain: deps
@@ -37,21 +38,27 @@ signoff: layout
 	signoff run $(SIGNOFF_CONFIG)
 
 # doc/results.md and doc/datasheet.md from a whole run:
-# make results VALUES=path/spec/values.csv CORE_REPORT=path/mixer_core/report.json COMMIT=abc1234 RUN="..."
-VALUES ?= build/signoff/rio_fourpath/spec/values.csv
-CORE_REPORT ?= build/signoff/mixer_core/report.json
+# make results SIGNOFF_RUNS=path/of/build/signoff COMMIT=abc1234 RUN="..."
+SIGNOFF_RUNS ?= build/signoff
+VALUES ?= $(SIGNOFF_RUNS)/rio_fourpath/spec/values.csv
+CORE_REPORT ?= $(SIGNOFF_RUNS)/mixer_core/report.json
 results:
 	$(PYTHON) benches/results.py $(VALUES) --commit "$(COMMIT)" --run "$(RUN)"
 	$(PYTHON) benches/datasheet.py $(VALUES) --commit "$(COMMIT)" --run "$(RUN)" --core-report $(CORE_REPORT)
 
 # doc/datasheet_*.png from the records in doc/records/
-plots:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+plots: deps
 	$(PYTHON) benches/plots.py
 
 # doc/ci_time.md from the same run's folders
 ci-time:
-	$(PYTHON) benches/ci_time.py --spec $(dir $(VALUES)) --commit "$(COMMIT)" --run "$(RUN)"
+	$(PYTHON) benches/ci_time.py --signoff $(SIGNOFF_RUNS) --commit "$(COMMIT)" --run "$(RUN)"
+
+# the benches made shorter for CI against their old forms, at tt and ss_hot
+FORMS_OLD ?= 81289c2
+FORMS_BENCHES ?= chain_915 chain_890 chain_915_1m startup lo fold
+bench-forms: deps layout
+	$(PYTHON) benches/forms.py --old $(FORMS_OLD) --new $$(git rev-parse --short HEAD) --bench $(FORMS_BENCHES) --samples 2 --sampled lo
 
 # records too long for CI, written to doc/records/
 lo-margin:

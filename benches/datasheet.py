@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import plots
 import results
+from results import entries_of
 
 TOP = ROOT / "cells" / "rio_fourpath.sp"
 README = ROOT / "README.md"
@@ -61,16 +62,6 @@ def number(value):
 
 
 # ---------------------------------------------------------------- configuration
-
-def entries_of(config, key):
-    """Every [[key]] table of a configuration and the files it includes."""
-    data = tomllib.loads(config.read_text())
-    entries = []
-    include = data.get("include")
-    if include:
-        entries += entries_of(ROOT / include, key)
-    return entries + data.get(key, [])
-
 
 def core_extraction(config):
     """The parasitics of the drawn mixer core, or None while the core is a schematic."""
@@ -267,7 +258,7 @@ def performance(rows, values, judged, pending, sources):
         about = row.get("about", "")
         found = [value for where, value, _ in values.get(name, []) if where == "tt"]
         at_typical = number(found[0]) if len(found) == 1 else ""
-        verdict = judged.get(about)
+        verdict = judged.get(name)
         if verdict is None:
             limit, worst_text = limit_of(row), ""
             status = "pending" if name in pending else "not run"
@@ -317,7 +308,7 @@ def errors(config, rows, values, sources):
 
 def noise(rows, values, judged, sources):
     row = rows["nf"]
-    verdict = judged.get(row.get("about", ""))
+    verdict = judged.get("nf")
     limit = f"{verdict[0]} {verdict[2]}".strip() if verdict else limit_of(row)
     status = verdict[4] if verdict else "not judged"
     what = row.get("about", "").split(":")[0].strip()
@@ -397,7 +388,7 @@ def main(argv=None):
     rows = results.rows_of(args.config)
     values = results.read_values(args.values)
     spec = args.values.parent
-    judged = results.read_table(spec / "table.md")
+    judged = results.verdicts(rows, results.read_table(spec / "table.md"))
     unknown = sorted(set(values) - set(rows))
     if unknown:
         fail(f"{args.values} has rows that the configuration lacks: {unknown}")

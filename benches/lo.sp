@@ -1,79 +1,76 @@
 lo: rio-fourpath LO generator into the mixer core, both divider start states
+* The corner runs simulate both start states, one after the other. A mismatch
+* sample (the kit's MC_MM_SWITCH) runs the first alone, because the corner runs
+* read both alike and the second would double each sample's run time.
+.param qstart=0
+.csparam states = {MC_MM_SWITCH > 0 ? 1 : 2}
 
-* supplies, the LO generators on their own source for the current figure
+* supply, and the LO generator on its own source for the current figure
 vdd vdd 0 {vdd}
-vlo_a vdd_lo_a 0 {vdd}
-vlo_b vdd_lo_b 0 {vdd}
+vlo vdd_lo 0 {vdd}
 
 * clk2x pin: 0 dBm available from 50 ohm at 1.83 GHz (LO 915 MHz)
 vclk clk_src 0 sin(0 0.632 1.83e9)
-rsrc_a clk_src clk2x_a 50
-rsrc_b clk_src clk2x_b 50
+rsrc clk_src clk2x 50
 
-* copy a, divider started with q low
-iref_a vdd ibias_a 100u
-xbias_a vdd 0 vdd ibias_a vg_a vg_a ibb_a ibb_a ibgm_a vcm_a pre_a bias
-xlo_a vdd_lo_a 0 vdd_lo_a clk2x_a lob0_a lob1_a lob2_a lob3_a lo_gen
-xcore_a vdd 0 vdd 0 pre_a vcm_a ibgm_a p_a lob0_a lob1_a lob2_a lob3_a bb0_a bb1_a bb2_a bb3_a mixer_core
+iref vdd ibias 100u
+xbias vdd 0 vdd ibias vg vg ibb ibb ibgm vcm pre bias
+xlo vdd_lo 0 vdd_lo clk2x lob0 lob1 lob2 lob3 lo_gen
+xcore vdd 0 vdd 0 pre vcm ibgm p lob0 lob1 lob2 lob3 bb0 bb1 bb2 bb3 mixer_core
 * the bbamp tail outputs, unused here
-rbb_a vdd ibb_a 1k
-
-* copy b, divider started with q high
-iref_b vdd ibias_b 100u
-xbias_b vdd 0 vdd ibias_b vg_b vg_b ibb_b ibb_b ibgm_b vcm_b pre_b bias
-xlo_b vdd_lo_b 0 vdd_lo_b clk2x_b lob0_b lob1_b lob2_b lob3_b lo_gen
-xcore_b vdd 0 vdd 0 pre_b vcm_b ibgm_b p_b lob0_b lob1_b lob2_b lob3_b bb0_b bb1_b bb2_b bb3_b mixer_core
-* the bbamp tail outputs, unused here
-rbb_b vdd ibb_b 1k
+rbb vdd ibb 1k
 
 * wiring estimates of the top level
-cwlo0_a lob0_a 0 15f
-cwlo1_a lob1_a 0 15f
-cwlo2_a lob2_a 0 15f
-cwlo3_a lob3_a 0 15f
-cwp_a p_a 0 25f
-cwlo0_b lob0_b 0 15f
-cwlo1_b lob1_b 0 15f
-cwlo2_b lob2_b 0 15f
-cwlo3_b lob3_b 0 15f
-cwp_b p_b 0 25f
+cwlo0 lob0 0 15f
+cwlo1 lob1 0 15f
+cwlo2 lob2 0 15f
+cwlo3 lob3 0 15f
+cwp p 0 25f
 
-.ic v(xlo_a.q)=0 v(xlo_a.x)={vdd} v(xlo_a.a)=0
-.ic v(xlo_b.q)={vdd} v(xlo_b.x)=0 v(xlo_b.a)={vdd}
+* divider start state: q low, or high with qstart=1
+.ic v(xlo.q)={qstart*vdd} v(xlo.x)={(1-qstart)*vdd} v(xlo.a)={qstart*vdd}
 
 * 50 LO periods: the duty loop settles in the first 25 ns, the post script reads the last 20
 .tran 2p 54.6n 0 5p
 
+* the quicker of ngspice's two solvers on this deck
+.options klu
+
 .control
 set num_threads=1
-save v(xcore_a.ph0) v(xcore_a.ph1) v(xcore_a.ph2) v(xcore_a.ph3) v(xlo_a.clk) v(xlo_a.clkb)
-save v(xcore_b.ph0) v(xcore_b.ph1) v(xcore_b.ph2) v(xcore_b.ph3) v(xlo_b.clk) v(xlo_b.clkb)
-save i(vlo_a)
-run
-
-linearize i(vlo_a) v(xcore_a.ph0) v(xcore_a.ph1) v(xcore_a.ph2) v(xcore_a.ph3) v(xlo_a.clk) v(xlo_a.clkb) v(xcore_b.ph0) v(xcore_b.ph1) v(xcore_b.ph2) v(xcore_b.ph3) v(xlo_b.clk) v(xlo_b.clkb)
 set wr_singlescale
 set wr_vecnames
+save v(xcore.ph0) v(xcore.ph1) v(xcore.ph2) v(xcore.ph3) v(xlo.clk) v(xlo.clkb) i(vlo)
+run
+linearize
 
-* supply current of one LO generator over the last 20 LO periods
+* supply current of the LO generator over the last 20 LO periods
 let window = time ge 32.74e-9
-let idd = -1000*mean(i(vlo_a)*window)/mean(window)
+let idd = -1000*mean(i(vlo)*window)/mean(window)
 echo "idd_ma = $&idd"
 
-let ph0 = v(xcore_a.ph0)
-let ph1 = v(xcore_a.ph1)
-let ph2 = v(xcore_a.ph2)
-let ph3 = v(xcore_a.ph3)
-let clk = v(xlo_a.clk)
-let clkb = v(xlo_a.clkb)
+let ph0 = v(xcore.ph0)
+let ph1 = v(xcore.ph1)
+let ph2 = v(xcore.ph2)
+let ph3 = v(xcore.ph3)
+let clk = v(xlo.clk)
+let clkb = v(xlo.clkb)
 wrdata lo_a.txt ph0 ph1 ph2 ph3 clk clkb
+echo lo_a.txt > lo_states.txt
 
-let ph0 = v(xcore_b.ph0)
-let ph1 = v(xcore_b.ph1)
-let ph2 = v(xcore_b.ph2)
-let ph3 = v(xcore_b.ph3)
-let clk = v(xlo_b.clk)
-let clkb = v(xlo_b.clkb)
-wrdata lo_b.txt ph0 ph1 ph2 ph3 clk clkb
+if $&states > 1
+  alterparam qstart=1
+  reset
+  run
+  linearize
+  let ph0 = v(xcore.ph0)
+  let ph1 = v(xcore.ph1)
+  let ph2 = v(xcore.ph2)
+  let ph3 = v(xcore.ph3)
+  let clk = v(xlo.clk)
+  let clkb = v(xlo.clkb)
+  wrdata lo_b.txt ph0 ph1 ph2 ph3 clk clkb
+  echo lo_a.txt lo_b.txt > lo_states.txt
+end
 .endc
 .end

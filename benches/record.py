@@ -15,14 +15,15 @@ RUNS = {
     "lo-margin": {
         "deck": "benches/lo.sp",
         "edit": [(r"sin\(0 0\.632 1\.83e9\)", "sin(0 0.632 2.2e9)")],
-        "post": "python3 benches/measure/lo.py --flo 1.1e9 lo_a.txt lo_b.txt",
+        "post": "python3 benches/measure/lo.py --flo 1.1e9 @lo_states.txt",
         "corner": "ss_hot",
         "what": "lo bench with clk2x at 2.2 GHz instead of 1.83 GHz, at ss_hot",
     },
-    # the start-up bench with the 4.1 us transients it had before CI shortened them
+    # the start-up bench with 4.1 us transients and no early end, as it was before CI shortened it
     "startup-full": {
         "deck": "benches/startup.sp",
-        "edit": [(r"tran 50p 2\.8u ", "tran 50p 4.1u ")],
+        "edit": [(r"tran 50p 2\.8u ", "tran 50p 4.1u "), (r"let check = 1\.8u", "let check = 4.2u"),
+                 (r"if last > 2\.79u", "if last > 4.09u")],
         "post": "python3 benches/measure/startup.py --flo 915e6",
         "corner": "ss_hot",
         "what": "startup bench with 4.1 us transients instead of 2.8 us, at ss_hot, the slowest corner to settle",

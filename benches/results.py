@@ -20,16 +20,19 @@ README_END = "<!-- end of results -->"
 PENDING = ROOT / "signoff" / "pending"
 
 
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files it includes, by name."""
+def entries_of(config, key):
+    """Every [[key]] table of a configuration and the files it includes."""
     data = tomllib.loads(config.read_text())
-    rows = {}
+    entries = []
     include = data.get("include")
     if include:
-        rows.update(rows_of(ROOT / include))
-    for row in data.get("spec", []):
-        rows[row["name"]] = row
-    return rows
+        entries += entries_of(ROOT / include, key)
+    return entries + data.get(key, [])
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    return {row["name"]: row for row in entries_of(config, "spec")}
 
 
 def pending_rows(path):
@@ -75,7 +78,8 @@ def read_values(path):
 
 
 def read_table(path):
-    """{about: (limit, worst, unit, where, status)} from the sign-off's own spec/table.md."""
+    """{about: (limit, worst, unit, where, status)} from the sign-off's own spec/table.md, the
+    about text as the configuration gives it (the table escapes a pipe in it as \\|)."""
     if not path.is_file():
         sys.exit(f"results.py: {path} is missing; run the whole sign-off first")
     rows = {}
@@ -88,8 +92,13 @@ def read_table(path):
         if len(cells) != 8:
             sys.exit(f"results.py: {path}: cannot read {line!r}")
         about, limit, worst, unit, where, _, _, status = cells
-        rows[about] = (limit, worst, unit, where, status)
+        rows[about.replace("\\|", "|")] = (limit, worst, unit, where, status)
     return rows
+
+
+def verdicts(rows, judged):
+    """{row name: (limit, worst, unit, where, status)} for the rows that the table judged."""
+    return {name: judged[row["about"]] for name, row in rows.items() if row.get("about") in judged}
 
 
 def readme_block(text, table_text, commit, run):
@@ -103,10 +112,11 @@ def readme_block(text, table_text, commit, run):
 
 
 def table(rows, values, judged, pending):
-    """The results table: figures from values.csv, limits and verdicts as the sign-off gave them."""
+    """The results table: figures from values.csv, limits and verdicts (by row name) as the
+    sign-off gave them."""
     lines = ["| Row | Limit | tt | Worst (where) | Status |", "|---|---|---|---|---|"]
     for name, row in rows.items():
-        verdict = judged.get(row.get("about", ""))
+        verdict = judged.get(name)
         found = values.get(name, [])
         typical = [value for where, value, _ in found if where == "tt"]
         typical_text = f"{typical[0]:.4g}" if len(typical) == 1 else ""
@@ -133,7 +143,7 @@ def main():
     require_commit(args.commit)
     rows = rows_of(CONFIG)
     values = read_values(args.values)
-    judged = read_table(args.values.parent / "table.md")
+    judged = verdicts(rows, read_table(args.values.parent / "table.md"))
     pending = pending_rows(PENDING)
     unknown = sorted(set(values) - set(rows))
     if unknown:

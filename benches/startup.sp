@@ -1,6 +1,6 @@
 startup: rio-fourpath start-up from a 1 us supply ramp, both channel settings
 * en is tied to the supply and the clock runs from the start. The reference
-* current ramps with the supply, as a bench reference would. The 2.8 us runs show
+* current ramps with the supply, as a bench reference would. Runs of up to 2.8 us show
 * settling up to about 1.2 us after the ramp (benches/measure/startup.py needs the
 * last 600 ns to judge the final values); make startup-full records 4.1 us runs.
 
@@ -30,7 +30,7 @@ cqn out_qn 0 1p
 
 * The figure is a settling time to 2%, so a looser tolerance serves and halves the
 * run time. At tt it moved the mean supply current by 0.1% and the banks by 0.2 mV.
-.options reltol=3e-3 trtol=20
+.options reltol=3e-3 trtol=20 klu
 
 * Step limit. A 50 ps step resolves the LO well enough for a settling time; at tt
 * no step was rejected in 1.6 us, and ss_hot and ss_cold ran as fast as tt in CI.
@@ -47,10 +47,48 @@ set wr_singlescale
 set wr_vecnames
 save vvdd#branch xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1 xtop.bb2 xtop.bb3 out_ip out_in
 
+* Each run ends at the first check, every 100 ns from 1.8 us, at which every signal's
+* mean over the last 200 ns is within 0.5% of its mean 400 ns earlier: half the drift
+* that benches/measure/startup.py accepts, so that it can judge the run. The runs end
+* at 2.8 us at the latest.
 foreach bw 0 1
   alterparam bwsel=$bw
   reset
+  delete all
+  let check = 1.8u
+  stop when time > $&check
   tran 50p 2.8u 0 $&tmax_step
+  let moving = 1
+  while moving > 0
+    let last = time[length(time)-1]
+    let t2 = last - 200n
+    let t1 = last - 400n
+    let t0 = last - 600n
+    let moving = 0
+    meas tran late avg i(vvdd) from=$&t2 to=$&last
+    meas tran early avg i(vvdd) from=$&t0 to=$&t1
+    if abs(late - early) > 0.005 * abs(late)
+      let moving = moving + 1
+    end
+    foreach node xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1 xtop.bb2 xtop.bb3 out_ip out_in
+      meas tran late avg v($node) from=$&t2 to=$&last
+      meas tran early avg v($node) from=$&t0 to=$&t1
+      if abs(late - early) > 0.005 * abs(late)
+        let moving = moving + 1
+      end
+    end
+    if last > 2.79u
+      let moving = 0
+    end
+    if moving > 0
+      delete all
+      let check = check + 100n
+      stop when time > $&check
+      resume
+    end
+  end
+
+  * onto a uniform 50 ps grid up to where the run ended
   let qvdd = integ(-vvdd#branch)
   let gp = v(xtop.xlna.gp)
   let va = v(xtop.xlna.a)
@@ -61,8 +99,18 @@ foreach bw 0 1
   let bb2 = v(xtop.bb2)
   let bb3 = v(xtop.bb3)
   let outcm = (v(out_ip) + v(out_in)) / 2
-  linearize qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+  let points = floor(last / 50p) + 1
+  set points = "$&points"
+  set run = $curplot
+  echo "startup_bw$bw ends at $&last s"
+  setplot new
+  let time = vector($points) * 50p
+  setscale time
+  foreach signal qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+    let $signal = interpolate({$run}.$signal)
+  end
   wrdata startup_bw$bw qvdd gp va vcm vg bb0 bb1 bb2 bb3 outcm
+  setplot $run
 end
 .endc
 .end

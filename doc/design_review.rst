@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification
 and the plan side by side and working concrete cases by hand. A second reading of
 the plan later added cases S1 to S5. A reading of the plan for the drawn core and
-the model added D1 to D5, and a review of the first landing's circuits and runs
-added T1 to T7. Each row gives the case that failed, how bad it was, what changed,
+the model added D1 to D5, a review of the first landing's circuits and runs
+added T1 to T7, and a review of the landed design in operation added V5. Each row gives the case that failed, how bad it was, what changed,
 and the test or run that now covers it.
 
 .. list-table::
@@ -230,3 +230,13 @@ and the test or run that now covers it.
      - minor
      - None needed: settled by 61 ns, against 0.7 us of precharge.
      - lo_start, row lo_start (at most 100 ns)
+   * - V5
+     - The band-centre rows' about text holds "\|V_P\|", which the sign-off's
+       table escapes, so the results table and the datasheet, which looked
+       verdicts up by that text, printed centre_915 and centre_890 as "not
+       run" and hid their 0.2 dB margin at ss_hot.
+     - minor
+     - Verdicts are looked up by row name. The plot test, skipped where
+       matplotlib was missing, now runs because the tests' set-up installs it.
+     - tests/test_results.py and tests/test_datasheet.py (an about text
+       with a pipe); doc/results.md regenerated from a whole run

@@ -110,6 +110,18 @@ def test_text_names_commit_and_run(tmp_path):
     assert "(datasheet_lo_phases.png)" in text
 
 
+def test_row_with_a_pipe_is_judged(tmp_path):
+    options = write_run(tmp_path)
+    about = results.rows_of(results.CONFIG)["centre_915"]["about"]
+    assert "|" in about
+    table = tmp_path / "spec" / "table.md"
+    table.write_text(table.read_text() + f"| {about.replace('|', chr(92) + '|')} | at least -1, at most 1 | 0.31 | dB "
+                     "| ss_hot | -0.2 | 0.31 | met on the schematic |\n")
+    datasheet.main([str(tmp_path / "spec" / "values.csv"), "--commit", head_commit(), "--run", "test"] + options)
+    line = next(line for line in (tmp_path / "datasheet.md").read_text().splitlines() if line.startswith("| centre_915 |"))
+    assert "| 0.31 (ss_hot) | met on the schematic |" in line
+
+
 @pytest.mark.parametrize("missing", ["power_lo_mw", "log"])
 def test_missing_power_fails(tmp_path, missing):
     log = tmp_path / "command.log"
@@ -152,7 +164,6 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_plots_drawn(tmp_path):
-    pytest.importorskip("matplotlib")
     write_records(tmp_path / "records")
     plots.main(["--records", str(tmp_path / "records"), "--out", str(tmp_path)])
     for png in PNGS[:4]:

@@ -133,3 +133,23 @@ def test_one_missing_file_fails(tmp_path):
     status, figures, errors = run("lo.py", "--flo", str(FLO), "a.txt", "b.txt", folder=tmp_path)
     assert status != 0 and not figures
     assert "b.txt: no such file" in errors
+
+
+def test_files_from_a_list(tmp_path):
+    lo_file(tmp_path / "a.txt")
+    lo_file(tmp_path / "b.txt", rise={1: 0.01 * PERIOD})
+    (tmp_path / "list.txt").write_text("a.txt b.txt\n")
+    both = measure(tmp_path, "@list.txt")
+    assert both == measure(tmp_path, "a.txt", "b.txt")
+    assert both["duty_min_pct"] == pytest.approx(24.0, abs=0.01)
+    (tmp_path / "list.txt").write_text("a.txt\n")
+    assert measure(tmp_path, "@list.txt")["duty_min_pct"] == pytest.approx(25.0, abs=0.01)
+
+
+@pytest.mark.parametrize("listing", [None, "", "a.txt missing.txt\n"])
+def test_bad_list_fails(tmp_path, listing):
+    lo_file(tmp_path / "a.txt")
+    if listing is not None:
+        (tmp_path / "list.txt").write_text(listing)
+    status, figures, errors = run("lo.py", "--flo", str(FLO), "@list.txt", folder=tmp_path)
+    assert status != 0 and not figures

@@ -12,6 +12,7 @@ ROWS = {
     "gain": {"name": "gain", "min": 18, "unit": "dB", "about": "Gain"},
     "s11": {"name": "s11", "max": -7, "unit": "dB", "about": "Match"},
     "duty": {"name": "duty", "min": 23, "max": 27, "unit": "%", "about": "Duty"},
+    "centre": {"name": "centre", "max": 1, "unit": "dB", "about": "Centre |V|"},
 }
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
@@ -33,11 +34,19 @@ def test_figures_and_verdicts(tmp_path):
         "| Gain | at least 18 | 24.1 | dB | ss_hot | 24.1 | 25.5 | met on the schematic |",
         "| Match | at most -7 | -6.0 | dB | tt | -6.0 | -6.0 | missed on the schematic |",
         "| Centre \\|V\\| | at most 1 | 0.5 | dB | tt | 0.5 | 0.5 | met on the schematic |"]))
-    text = results.table(ROWS, values, judged, {"s11"})
+    text = results.table(ROWS, values, results.verdicts(ROWS, judged), {"s11"})
     assert "| gain | at least 18 dB | 25.5 | 24.1 (ss_hot) | met on the schematic |" in text
     assert "| s11 | at most -7 dB | -6 | -6.0 (tt) | missed on the schematic (pending) |" in text
     assert "| duty | |  | | not run |" in text
-    assert judged["Centre \\|V\\|"][0] == "at most 1"
+    assert "| centre | at most 1 dB |  | 0.5 (tt) | met on the schematic |" in text
+    assert judged["Centre |V|"][0] == "at most 1"
+
+
+def test_verdicts_by_name_with_a_pipe():
+    judged = {"Centre |V|": ("at most 1", "0.5", "dB", "tt", "met"), "Gain": ("at least 18", "24", "dB", "tt", "met"),
+              "Other": ("at most 2", "3", "dB", "tt", "missed")}
+    found = results.verdicts(ROWS, judged)
+    assert found == {"centre": judged["Centre |V|"], "gain": judged["Gain"]}
 
 
 @pytest.mark.parametrize("content", ["row,where,value\ngain,tt,1\n", "row,where,value,unit,netlist\ngain,tt,abc,dB,x\n",

@@ -116,10 +116,27 @@ def measure(waves, flo, periods, vdd):
     }
 
 
+def file_names(folder, names):
+    """The wrdata files to read: each name, or for @LIST the names that the deck wrote into LIST."""
+    found = []
+    for name in names:
+        if not name.startswith("@"):
+            found.append(name)
+            continue
+        listing = folder / name[1:]
+        if not listing.is_file():
+            raise MeasureError(f"{listing}: no such file")
+        listed = listing.read_text().split()
+        if not listed:
+            raise MeasureError(f"{listing} names no file")
+        found += listed
+    return found
+
+
 def main():
     parser = cli.parser("Measure the LO phases and divider clock from wrdata files.")
     parser.add_argument("--periods", type=int, default=20, help="LO periods analysed, at the end")
-    parser.add_argument("files", nargs="+", metavar="FILE")
+    parser.add_argument("files", nargs="+", metavar="FILE", help="a wrdata file, or @LIST for those named in LIST")
     args = parser.parse_args()
     if args.periods < 1:
         raise MeasureError("--periods must be at least 1")
@@ -127,7 +144,7 @@ def main():
     vdd = cli.supply(args)
     folder = cli.folder(args)
     results = [measure(Waveforms(folder / name), args.flo, args.periods, vdd)
-               for name in args.files]
+               for name in file_names(folder, args.files)]
 
     skews = [result["skew_ps"] for result in results]
     cli.report({
