@@ -56,7 +56,7 @@ ci-time:
 
 # the benches made shorter for CI against their old forms, at tt and ss_hot
 FORMS_OLD ?= 81289c2
-FORMS_BENCHES ?= chain_915 chain_890 chain_915_1m startup lo fold
+FORMS_BENCHES ?= chain_915 chain_890 chain_915_1m startup lo
 bench-forms: deps layout
 	$(PYTHON) benches/forms.py --old $(FORMS_OLD) --new $$(git rev-parse --short HEAD) --bench $(FORMS_BENCHES) --samples 2 --sampled lo
 

@@ -30,9 +30,6 @@ cin out_in 0 1p
 cqp out_qp 0 1p
 cqn out_qn 0 1p
 
-* the quicker of ngspice's two solvers on this deck
-.options klu
-
 .control
 set num_threads=1
 save p out_ip out_in out_qp out_qn

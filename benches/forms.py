@@ -27,6 +27,16 @@ TOLERANCE = {
 SIDEBAND_TOLERANCE = 1.0
 SIDEBAND_ROWS = ("function_tt", "function_corners", "image_890", "function_1m")
 
+# What a reader needs to read a bench's table, where its old form differs in more than length
+NOTES = {
+    "lo": "The old form simulated two copies of the LO generator and core side by side, one for each "
+          "divider start state, and in a mismatch sample each copy drew its own mismatch, so a sample's "
+          "figure was the worse of two circuits. The new form runs one circuit, the first copy's, once in "
+          "a sample and once for each start state at a corner. Its sample figures equal the old first "
+          "copy's (within 0.0002 deg and 0.0002 ps in the runs of this record); the samples past their tolerance are those where the "
+          "old second copy's circuit was the worse one.",
+}
+
 
 def tolerance(row, unit):
     if row in SIDEBAND_ROWS:
@@ -141,7 +151,7 @@ def main():
         sections.append(f"## {bench}\n\nLongest run {longest_minutes(old_spec):.1f} minutes in the old form and "
                         f"{longest_minutes(new_spec):.1f} in the new.\n\n"
                         "| Row | Where | Old | New | Change | Tolerance | Within |\n|---|---|---|---|---|---|---|\n"
-                        + "\n".join(lines))
+                        + "\n".join(lines) + (f"\n\n{NOTES[bench]}" if bench in NOTES else ""))
     verdict = ("Every figure is within its tolerance." if not missed
                else f"Past their tolerance: {', '.join(missed)}.")
     args.out.write_text(

@@ -47,10 +47,12 @@ set wr_singlescale
 set wr_vecnames
 save vvdd#branch xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1 xtop.bb2 xtop.bb3 out_ip out_in
 
-* Each run ends at the first check, every 100 ns from 1.8 us, at which every signal's
-* mean over the last 200 ns is within 0.5% of its mean 400 ns earlier: half the drift
-* that benches/measure/startup.py accepts, so that it can judge the run. The runs end
-* at 2.8 us at the latest.
+* Each run ends at the first check, every 50 ns from 1.8 us, at which every signal's
+* mean over the last 200 ns is within 0.25% of its mean 400 ns earlier, or at 2.8 us.
+* That is an eighth of the 2% band, because the settling time is read against the
+* final value. At ff_cold the runs end at 2.2 us and read 0.407 us, where 2.8 us read
+* 0.446 us: the supply current's last excursion, 0.446 us after the ramp, lies within
+* a tenth of a percent of the band's edge, and its final value moves that much.
 foreach bw 0 1
   alterparam bwsel=$bw
   reset
@@ -65,15 +67,15 @@ foreach bw 0 1
     let t1 = last - 400n
     let t0 = last - 600n
     let moving = 0
-    meas tran late avg i(vvdd) from=$&t2 to=$&last
-    meas tran early avg i(vvdd) from=$&t0 to=$&t1
-    if abs(late - early) > 0.005 * abs(late)
+    meas tran late avg i(vvdd) from=$&t2 to=$&last > /dev/null
+    meas tran early avg i(vvdd) from=$&t0 to=$&t1 > /dev/null
+    if abs(late - early) > 0.0025 * abs(late)
       let moving = moving + 1
     end
     foreach node xtop.xlna.gp xtop.xlna.a xtop.vcm xtop.vg_lna xtop.bb0 xtop.bb1 xtop.bb2 xtop.bb3 out_ip out_in
-      meas tran late avg v($node) from=$&t2 to=$&last
-      meas tran early avg v($node) from=$&t0 to=$&t1
-      if abs(late - early) > 0.005 * abs(late)
+      meas tran late avg v($node) from=$&t2 to=$&last > /dev/null
+      meas tran early avg v($node) from=$&t0 to=$&t1 > /dev/null
+      if abs(late - early) > 0.0025 * abs(late)
         let moving = moving + 1
       end
     end
@@ -82,7 +84,7 @@ foreach bw 0 1
     end
     if moving > 0
       delete all
-      let check = check + 100n
+      let check = check + 50n
       stop when time > $&check
       resume
     end

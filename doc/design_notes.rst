@@ -409,3 +409,65 @@ three, so a single-tone run drove three equal tones (an EMF phasor of 6 mV where
 was asked, in the first model run at tt). Each argument is now read through its own
 literal format string.
 
+
+The sign-off outgrew a slower machine
+-------------------------------------
+
+On another machine of the same kind a clean-clone CI of 81289c2 took 152 minutes
+and failed, because runs that took 9 to 11 minutes here ran past their 30-minute
+limit there. The whole sign-off cost 332 CPU-minutes at 9d89ead. ngspice's own
+counts on 40 ns of chain_915 at tt, with KLU, show where a chain's time goes: 3.4 Newton
+iterations a time point at every 5 ps step, 72% of the time in loading the
+devices and 12% in factoring. The following changes were kept, each checked
+against its old form in doc/records/bench_forms.md.
+
+- KLU in place of ngspice's default solver in the chain, lo and start-up decks. It took the
+  40 ns chain from 33 to 27 s and the lo bench from 2.0 to 1.6 minutes, with the
+  same figures to five digits. It stays out of the .noise decks, which it breaks.
+- The 5 MHz chains start their 400 ns window at 150 ns instead of 250 ns, and
+  end at 550 ns. In the old runs, a window from 150 ns read the gains within
+  0.01 dB of the window from 250 ns and the rejection and band centre within
+  0.06 dB, at tt and ss_hot and at both LOs. From 100 ns the sideband at ss_hot
+  fell by 1.3 dB.
+- A mismatch sample of the lo bench runs one circuit with one divider start
+  state. The old deck held two copies side by side, one for each start state, and
+  at the corners the two read alike (duty within 0.0004 points, skew within
+  0.0003 ps at tt), but in a sample each copy drew its own mismatch.
+- The start-up runs end once the measurement can judge them (the next note).
+
+What was tried and not kept, on the same 40 ns: trtol 1 with a 10 or 20 ps limit
+took as long as the 5 ps limit. trtol 2 with 20 ps was 17% quicker but placed
+5440 points, between the 5 ps limit's 8000 and the 4000 of the 10 ps limit that
+read the sideband 15 dB low, and its sideband was not run. A looser reltol, Gear
+integration and device bypass saved at most 4%. For the 1 MHz chain a least-squares fit of every tone over
+0.8 us, where the 625 kHz tone has half a cycle, moved the in-band gain by 0.2 to
+0.4 dB and its sideband by 4 to 6 dB, and a coherent window from 0.3 us moved the
+in-band sideband by 1.6 to 4.1 dB, so that chain keeps its 2 us. At ff_cold the
+start-up deck with ngspice's default tolerances and a 50 ps step rejected 26090
+steps in 1.6 us and took 13% longer than the 15 ps deck.
+
+The start-up runs went on long after they had settled
+-----------------------------------------------------
+
+Each start-up transient ran to 2.8 us, the length the slowest corner needs, while
+tt settles 0.62 us after the ramp and ff_cold 0.45 us. The deck now stops its run
+every 50 ns from 1.8 us (the least the measurement accepts), compares each node's
+mean over the last 200 ns with its mean 400 ns earlier, and ends the run once every
+node has moved by less than 0.25% between the two, an eighth of the 2% band. The
+runs then end at 2.4 us at tt, 2.7 to 2.8 us at ss_hot and ss_cold and 2.2 us at
+ff_cold, and read 0.62065, 0.8724, 1.04505 and 0.4073 us (signoff sim of the deck at
+all four corners), against 0.62075, 0.8724, about 1.04 and 0.4465 us from the 2.8 us
+runs (signoff sim at 81289c2 for tt and ss_hot, the CI run of 9d89ead for the
+others). The figure at ff_cold moved because the supply current's last excursion,
+0.446 us after the ramp, lies within a tenth of a percent of the 2% band's edge.
+The 5 MHz run of the old deck at ff_cold (signoff sim at 81289c2), cut at 2.2 us,
+reads 0.407 us too, and cut at 2.5 us or later 0.446 us. A first version that ended at 0.5% read the same at ff_cold, so the rule is not the
+cause; the settling time there is simply that close to the band's edge. Both
+figures are far inside the 2 us limit.
+
+Two ngspice traps came up on the way. A `.if` on the kit's MC_MM_SWITCH in the lo
+deck made ngspice lose the kit's own parameters (Undefined parameter rrdl), so the
+deck now runs its one circuit a second time with `alterparam` instead. And
+`linearize` after a run that was stopped early writes zeros from the stop to the
+requested end, so the start-up deck interpolates its nodes onto a 50 ps grid of
+its own that ends where the run did.
