@@ -127,8 +127,10 @@ def main():
             found = collect(folder)
             stages.append((name, stage, limits, found))
             spans += [span for corners in found.values() for each in corners.values() for span in each]
-        endings.append((name, *last_to_end(stages[-len(folders)][3]),
-                        (max(end for _, end in spans) - min(start for start, _ in spans)) / 60))
+            if stage == "clean":
+                clean = found
+        whole = (max(end for _, end in spans) - min(start for start, _ in spans)) / 60
+        endings.append((name, *last_to_end(clean), whole))
     text, total, longest, tightest = table(stages)
 
     verdicts = [f"{total:.0f} CPU-minutes against the budget of {BUDGET_MINUTES}, "

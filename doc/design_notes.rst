@@ -435,6 +435,12 @@ against its old form in doc/records/bench_forms.md.
   0.0003 ps at tt), but in a sample each copy drew its own mismatch.
 - The start-up runs end once the measurement can judge them (the next note).
 
+The CI run of 654d900 cost 234 CPU-minutes with the fault reruns and the mixer
+core's own configuration (332 at 9d89ead without them) and took 45 minutes on 8
+cores. The 30 lo samples fell from 68 to 18 CPU-minutes and the start-up bench from
+67 to 47. It still misses the budget of 200 and, by 0.7 minutes, the 20-minute
+run at ff_cold's start-up, so the ci_time row stays open.
+
 What was tried and not kept, on the same 40 ns: trtol 1 with a 10 or 20 ps limit
 took as long as the 5 ps limit. trtol 2 with 20 ps was 17% quicker but placed
 5440 points, between the 5 ps limit's 8000 and the 4000 of the 10 ps limit that
