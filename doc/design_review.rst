@@ -234,7 +234,8 @@ and the test or run that now covers it.
      - The band-centre rows' about text holds "\|V_P\|", which the sign-off's
        table escapes, so the results table and the datasheet, which looked
        verdicts up by that text, printed centre_915 and centre_890 as "not
-       run" and hid their 0.2 dB margin at ss_hot.
+       run" and hid their margins, 0.20 dB for centre_915 at ss_hot and
+       0.11 dB for centre_890 at ff_cold.
      - minor
      - Verdicts are looked up by row name. The plot test, skipped where
        matplotlib was missing, now runs because the tests' set-up installs it.
