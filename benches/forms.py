@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ci_time import run_span
+from ci_time import collect, minutes
 from results import require_commit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -33,8 +33,8 @@ NOTES = {
           "divider start state, and in a mismatch sample each copy drew its own mismatch, so a sample's "
           "figure was the worse of two circuits. The new form runs one circuit, the first copy's, once in "
           "a sample and once for each start state at a corner. Its sample figures equal the old first "
-          "copy's (within 0.0002 deg and 0.0002 ps in the runs of this record); the samples past their tolerance are those where the "
-          "old second copy's circuit was the worse one.",
+          "copy's (within 0.0002 deg and 0.0002 ps in the runs of this record); the samples past their "
+          "tolerance are those where the old second copy's circuit was the worse one.",
 }
 
 
@@ -62,10 +62,7 @@ def read_values(path):
 
 def longest_minutes(spec):
     """Longest run of a signoff sim's spec folder, in minutes."""
-    spans = [run_span(run) for bench in spec.iterdir() if bench.is_dir() for run in bench.iterdir() if run.is_dir()]
-    if not spans:
-        sys.exit(f"forms.py: {spec} holds no runs")
-    return max(end - start for start, end in spans) / 60
+    return max(minutes(span) for corners in collect(spec).values() for spans in corners.values() for span in spans)
 
 
 def compare(old, new):
