@@ -26,7 +26,7 @@ FLO = 915e6
 OFFSETS = sorted({sign * value for sign in (-1, 1) for value in (
     0.25e6, 0.5e6, 0.75e6, 1e6, 1.5e6, 2e6, 2.5e6, 3.5e6, 5e6, 7.5e6, 10e6, 15e6, 20e6,
     30e6, 40e6, 50e6, 60e6)})
-BLOCKERS = list(np.arange(-30.0, 10.5, 1.0))
+BLOCKERS = list(np.arange(-36.0, 10.5, 1.0))
 TWO_TONE = list(np.arange(-45.0, -9.0, 3.0))
 
 
@@ -56,12 +56,15 @@ def sweep(model, corner):
 
 
 def blocker(model, corner):
-    window = periods(FLO, 4e-6)
-    settle = periods(FLO, 3.2e-6)
+    """The wanted tone of each setting's gain row against a blocker at fLO+10 and +50 MHz."""
+    wanted = {"1m": (1, 250e3, periods(FLO, 3.2e-6), periods(FLO, 4e-6)),
+              "5m": (0, 2.5e6, periods(FLO, 800e-9), periods(FLO, 400e-9))}
     rows = []
-    for level in BLOCKERS:
-        run = model.run(1, [(250e3, SMALL), (10e6, rf.emf_for_dbm(level))], settle, window)
-        rows.append((corner, level, rf.conversion_gain_db(run, FLO + 250e3, FLO)))
+    for label, (setting, tone, settle, window) in wanted.items():
+        for offset in (10e6, 50e6):
+            for level in BLOCKERS:
+                run = model.run(setting, [(tone, SMALL), (offset, rf.emf_for_dbm(level))], settle, window)
+                rows.append((label, corner, offset, level, rf.conversion_gain_db(run, FLO + tone, FLO)))
     return rows
 
 
@@ -105,9 +108,10 @@ def main():
     write("model_sweep.csv", ["setting", "corner", "offset_hz", "gain_db", "s11_db"],
           [row for rows in sweeps for row in rows], revision,
           f"Gain (fLO+offset to I) and S11 against offset, LO 915 MHz, both settings: {source}")
-    write("model_blocker.csv", ["corner", "blocker_dbm", "gain_db"],
+    write("model_blocker.csv", ["setting", "corner", "offset_hz", "blocker_dbm", "gain_db"],
           [row for rows in blockers for row in rows], revision,
-          f"Gain of fLO+250 kHz against a blocker at fLO+10 MHz, 1 MHz setting: {source}")
+          "Gain of the wanted tone (fLO+250 kHz in the 1 MHz setting, fLO+2.5 MHz in the 5 MHz setting) "
+          f"against a blocker at fLO+10 and fLO+50 MHz: {source}")
     write("model_iip3.csv", ["corner", "pin_dbm", "fundamental_db", "im3_db"],
           two_tone(models["tt"], "tt"), revision,
           f"Two tones at fLO+1.5 and +2 MHz, 5 MHz setting, I output at 1.5 MHz and at the product at 1 MHz: {source}")

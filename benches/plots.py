@@ -14,7 +14,7 @@ SETTINGS = {"5m": "5 MHz setting", "1m": "1 MHz setting"}
 
 # record, its text columns, its number columns
 SWEEP = ("model_sweep.csv", ("setting", "corner"), ("offset_hz", "gain_db", "s11_db"))
-BLOCKER = ("model_blocker.csv", ("corner",), ("blocker_dbm", "gain_db"))
+BLOCKER = ("model_blocker.csv", ("setting", "corner"), ("offset_hz", "blocker_dbm", "gain_db"))
 PHASES = ("lo_phases.csv", (), ("time_ps", "ph0", "ph1", "ph2", "ph3"))
 
 # picture, record, where its data comes from, what it shows
@@ -24,7 +24,8 @@ FIGURES = [
     ("datasheet_s11.png", SWEEP[0], "model",
      "S11 against offset from the LO, both bandwidth settings, at each corner of the record"),
     ("datasheet_blocker.png", BLOCKER[0], "model",
-     "Gain of the wanted tone against blocker power, one line a corner"),
+     "Gain of the wanted tone against blocker power at fLO+10 and fLO+50 MHz, each bandwidth setting, "
+     "one colour a corner"),
     ("datasheet_lo_phases.png", PHASES[0], "transistor simulation with the extracted core",
      "The four LO phases at the switch gates over one LO period"),
 ]
@@ -116,14 +117,25 @@ def sweep(plt, comments, rows, column, label, path):
 
 
 def blocker(plt, comments, rows, path):
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for (corner,), (powers, gains) in lines_by(rows, ("corner",), "blocker_dbm", "gain_db").items():
-        axes.plot(powers, gains, marker=".", label=corner)
-    axes.set_xlabel("Blocker power (dBm)")
-    axes.set_ylabel("Gain of the wanted tone (dB)")
-    axes.set_title("Wanted-tone gain against blocker power, model")
-    axes.legend(fontsize=7)
-    save(plt, figure, axes, path, BLOCKER[0], comments)
+    figure, panels = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    colours = {corner: f"C{index}" for index, corner in enumerate(corners)}
+    offsets = sorted({row["offset_hz"] for row in rows})
+    styles = dict(zip(offsets, ("-", "--", ":")))
+    for axes, setting in zip(panels, SETTINGS):
+        chosen = [row for row in rows if row["setting"] == setting]
+        if not chosen:
+            sys.exit(f"plots.py: {BLOCKER[0]} has no rows of the {SETTINGS[setting]}")
+        for offset in offsets:
+            at_offset = [row for row in chosen if row["offset_hz"] == offset]
+            for (corner,), (powers, gains) in lines_by(at_offset, ("corner",), "blocker_dbm", "gain_db").items():
+                axes.plot(powers, gains, styles[offset], color=colours[corner],
+                          label=f"{corner}, fLO+{offset / 1e6:g} MHz")
+        axes.set_xlabel("Blocker power (dBm)")
+        axes.set_title(f"{SETTINGS[setting]}, model")
+        axes.legend(fontsize=6)
+    panels[0].set_ylabel("Gain of the wanted tone (dB)")
+    save(plt, figure, panels[0], path, BLOCKER[0], comments)
 
 
 def phases(plt, comments, rows, path):

@@ -28,8 +28,11 @@ def write_records(folder, sweep_rows=None):
                            for setting in ("5m", "1m") for offset in (-60e6, 0, 60e6)]
     (folder / "model_sweep.csv").write_text(comment + "setting,corner,offset_hz,gain_db,s11_db\n"
                                             + "\n".join(sweep) + "\n")
-    (folder / "model_blocker.csv").write_text(comment + "corner,blocker_dbm,gain_db\n"
-                                              + "tt,-40,24\ntt,-20,23\nss_hot,-40,23.5\nss_hot,-20,22\n")
+    blocker = [f"{setting},{corner},{offset},{level},{gain - (level + 40) / 20}"
+               for setting, gain in (("1m", 24.0), ("5m", 21.0)) for corner in ("tt", "ss_hot")
+               for offset in (10e6, 50e6) for level in (-40, -20)]
+    (folder / "model_blocker.csv").write_text(comment + "setting,corner,offset_hz,blocker_dbm,gain_db\n"
+                                              + "\n".join(blocker) + "\n")
     (folder / "lo_phases.csv").write_text(comment + "time_ps,ph0,ph1,ph2,ph3\n"
                                           + "0,1.8,0,0,0\n300,0,1.8,0,0\n600,0,0,1.8,0\n900,0,0,0,1.8\n")
 

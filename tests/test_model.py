@@ -153,3 +153,34 @@ def test_printed_needs_exactly_one_number():
     for text in ("", "gm_gate = 0.08\ngm_gate = 0.09\n", "gm_gate = nan\n", "gm_gate = x\n"):
         with pytest.raises(MeasureError):
             blocks.printed(text, "gm_gate")
+
+
+# blocker walk: flat 20 dB gain, then 1 dB lost per dB of blocker above the knee
+def knee_gain(knee):
+    return lambda level: 20.0 - max(0.0, level - knee)
+
+
+@pytest.mark.parametrize("knee", [-21.0, -9.5, 4.0])
+def test_desense_point_known_knee(knee):
+    assert model.desense_point(knee_gain(knee), 20.0) == pytest.approx(knee + 1.0, abs=0.01)
+
+
+def test_desense_point_stops_at_the_first_drop():
+    levels = []
+
+    def gain(level):
+        levels.append(level)
+        return knee_gain(-20.0)(level)
+
+    model.desense_point(gain, 20.0)
+    assert max(levels) < -14.0
+
+
+def test_desense_point_without_a_drop_fails():
+    with pytest.raises(MeasureError, match="stops too low"):
+        model.desense_point(lambda level: 20.0, 20.0)
+
+
+def test_desense_point_dropped_from_the_start_fails():
+    with pytest.raises(MeasureError, match="starts too high"):
+        model.desense_point(lambda level: 18.0, 20.0)

@@ -347,6 +347,23 @@ class Model:
                                          if line.startswith("phasor ")))
 
 
+def desense_point(gain_at, reference_db, start=-36.0, stop=12.0, step=3.0):
+    """1 dB desensitization point: a rising walk on a coarse grid to the first level at
+    or below the line, then four levels about the crossing."""
+    levels, gains = [], []
+    for level in np.arange(start, stop + step / 2, step):
+        levels.append(float(level))
+        gains.append(gain_at(float(level)))
+        if gains[-1] <= reference_db - 1.0:
+            break
+    if len(levels) == 1:
+        raise MeasureError(f"the sweep starts too high: the gain is already {gains[0]:.4g} dB at "
+                           f"{start:.6g} dBm, at or below {reference_db - 1.0:.4g} dB")
+    point = rf.desense_point_dbm(levels, gains, reference_db)
+    fine = [point - 1.2, point - 0.4, point + 0.4, point + 1.2]
+    return rf.desense_point_dbm(levels + fine, gains + [gain_at(level) for level in fine], reference_db)
+
+
 def periods(flo, seconds):
     count = flo * seconds
     if abs(count - round(count)) > 1e-6:
@@ -388,16 +405,19 @@ def main():
     inband = model.run(1, [(625e3, SMALL)], long_settle, periods(flo, 1.6e-6))
     cg_1m_inband = rf.conversion_gain_db(inband, flo + 625e3, flo)
 
-    # blocker at fLO+10 MHz against the fLO+250 kHz tone, 1 MHz setting
-    def desensitized(level):
-        run = model.run(1, [(250e3, SMALL), (10e6, rf.emf_for_dbm(level))], long_settle, periods(flo, 4e-6))
-        return rf.conversion_gain_db(run, flo + 250e3, flo)
+    # blocker desensitization in both settings: the wanted tone is the one of each
+    # setting's gain row, the blocker at fLO+10 and fLO+50 MHz
+    wanted = {1: (250e3, long_settle, periods(flo, 4e-6), cg_1m), 0: (2.5e6, settle, short, cg_5m)}
 
-    levels = list(np.arange(-24.0, 9.0, 3.0))
-    gains = [desensitized(level) for level in levels]
-    blocker = rf.desense_point_dbm(levels, gains, cg_1m)
-    fine = [blocker - 1.2, blocker - 0.4, blocker + 0.4, blocker + 1.2]
-    blocker = rf.desense_point_dbm(levels + fine, gains + [desensitized(level) for level in fine], cg_1m)
+    def desensitized(setting, offset, level):
+        tone, settling, window, _ = wanted[setting]
+        run = model.run(setting, [(tone, SMALL), (offset, rf.emf_for_dbm(level))], settling, window)
+        return rf.conversion_gain_db(run, flo + tone, flo)
+
+    blockers = {(setting, offset): desense_point(
+                    lambda level, setting=setting, offset=offset: desensitized(setting, offset, level),
+                    wanted[setting][3])
+                for setting in (1, 0) for offset in (10e6, 50e6)}
 
     # two in-band tones at +1.5 and +2 MHz, 5 MHz setting; products at +1 and +2.5 MHz
     two_tone = []
@@ -414,7 +434,10 @@ def main():
         "cg_5m_db": cg_5m,
         "cg_1m_db": cg_1m,
         "cg_1m_inband_db": cg_1m_inband,
-        "blocker_p1db_dbm": blocker,
+        "blocker_p1db_dbm": blockers[1, 10e6],
+        "blocker_1m_50m_dbm": blockers[1, 50e6],
+        "blocker_5m_10m_dbm": blockers[0, 10e6],
+        "blocker_5m_50m_dbm": blockers[0, 50e6],
         "iip3_dbm": iip3,
         "s11_5m_db": s11_5m,
         "gm_source_ms": lna["gm_source"] * 1e3,

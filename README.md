@@ -6,8 +6,10 @@ feeds the LNA output back to its gate, so the input impedance is 1/gm + n·ZL wi
 n = C1/(C1+C2), and ZL is the mixer's translational impedance: the baseband capacitors,
 seen through the switches, form a bandpass that follows the LO. In band ZL is a few
 hundred ohms and the input is matched to 50 ohm. Out of band ZL falls to the switch
-resistance, the input falls towards 1/gm, and most of a blocker is reflected before it
-can compress the LNA.
+resistance and the input falls towards 1/gm, so part of a blocker is reflected before it
+can compress the LNA. S11 at fLO+50 MHz (row s11_out_of_band_915 in the table below)
+is near -4.7 dB at tt, which reflects about a third of a blocker's power. The
+datasheet rates the blocker in each bandwidth setting.
 
 ```
            off-core Ls, Q 10
@@ -96,10 +98,12 @@ the amplifier's transfer and pole. It then writes the parameters as a SystemVeri
 package into its run folder, builds the model and runs it. It prints cg_5m_db and
 s11_5m_db at fLO+2.5 MHz in the 5 MHz setting, cg_1m_db at fLO+250 kHz and
 cg_1m_inband_db at fLO+625 kHz in the 1 MHz setting, blocker_p1db_dbm for a blocker at
-fLO+10 MHz against the fLO+250 kHz tone, and iip3_dbm from two tones at fLO+1.5 and
+fLO+10 MHz against the fLO+250 kHz tone, the same point at fLO+50 MHz and in the 5 MHz
+setting against its fLO+2.5 MHz tone (blocker_1m_50m_dbm, blocker_5m_10m_dbm,
+blocker_5m_50m_dbm, printed without a limit), and iip3_dbm from two tones at fLO+1.5 and
 +2 MHz in the 5 MHz setting, read at the product at 1 MHz with -40 and -34 dBm a tone. `make model-records` records
 the sweeps too long for CI in doc/records/: gain and S11 against offset in both
-settings, the blocker desensitization curve and the two-tone sweep.
+settings, the blocker desensitization curves of both settings and the two-tone sweep.
 
 ## Layout
 
