@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/rio_fourpath.toml
 PYTHON ?= python3
 
-.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle startup-full crossings model-records clean
+.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle startup-full chain-rc crossings model-records clean
 
 all: test chain
 
@@ -69,6 +69,10 @@ toggle:
 
 startup-full:
 	$(PYTHON) benches/record.py startup-full
+
+# chain_915 at tt and ss_hot on the core extracted with resistance, the two at once
+chain-rc: layout
+	$(PYTHON) benches/record.py chain-rc
 
 # the model's sweeps: gain and S11 against offset, blocker desensitization, two tones
 model-records: deps layout
