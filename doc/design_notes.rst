@@ -477,3 +477,53 @@ deck now runs its one circuit a second time with `alterparam` instead. And
 `linearize` after a run that was stopped early writes zeros from the stop to the
 requested end, so the start-up deck interpolates its nodes onto a 50 ps grid of
 its own that ends where the run did.
+
+The banks' DC at the lowest vcm was blamed on leakage
+------------------------------------------------------
+
+The crossings record read bank_dc 11.2 mV at ff, 1.62 V and 85 C against 10 mV, and
+the pending list put it down to the banks' and sinks' leakage. That needs 0.56 uA
+through a 20 kohm bank resistor, far more than any junction there leaks. An
+operating point of banks_dc with the four centring transconductors' and sinks'
+currents printed (signoff sim of a copy of the deck on the cells of commit 747a2ec, every block
+a schematic) shows where it comes from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm (V)
+     - Pair device (uA)
+     - Sink (uA)
+     - Sink Vds over Vdsat (mV)
+     - Bank over vcm, 5 MHz setting (mV)
+   * - tt
+     - 0.517
+     - 57.46
+     - 57.31
+     - 191
+     - 3.3
+   * - ss_cold
+     - 0.582
+     - 52.92
+     - 52.86
+     - 331
+     - 1.5
+   * - ff, 1.62 V, 85 C
+     - 0.459
+     - 57.19
+     - 56.65
+     - 87
+     - 10.9
+
+Every bank sits above vcm by the same amount, so it is the sinks against the pairs
+and not a mismatch. At the lowest vcm a sink's drain, the bank, is only 87 mV above
+its Vdsat while the reference diode's drain sits at 0.82 V, so the sinks carry 0.8%
+less than the reference, and the reference pair device works at a Vsd of 64 mV,
+which moves its tail's Vds away from the pairs' and adds 0.2%. The 0.1 um trim on
+the reference diode makes up the sinks' Vds at tt only. In the 1 MHz setting the
+two bank resistors in parallel halve the offset, 5.9 mV. The fix is more
+saturation margin for the sinks at the lowest vcm (wider sinks at the same
+length, or a reference whose drain follows the banks), which changes the drawn
+centring row, so it is not made yet and crossing_bank_dc stays on the pending list
+with this cause.
