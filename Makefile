@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/rio_fourpath.toml
 PYTHON ?= python3
 
-.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle startup-full crossings model-records clean
+.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle toggle-full startup-full crossings model-records clean
 
 all: test chain
 
@@ -66,6 +66,9 @@ lo-margin:
 
 toggle:
 	$(PYTHON) benches/record.py toggle
+
+toggle-full:
+	$(PYTHON) benches/record.py toggle-full
 
 startup-full:
 	$(PYTHON) benches/record.py startup-full

@@ -64,9 +64,18 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * precharge timer
 * About 140 kohm and 13 pF: boost ends as x passes about 0.6 V and pre falls as it
-* passes about 0.83 V, 0.7 us after a 1 us supply ramp or 1.1 us after en alone.
+* passes about 0.87 V, 0.8 us after a 1 us supply ramp or 1.3 us after en rises at tt.
 xrpre en x vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcpre x vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+
+* timer reset while en is low
+* Through xrpre alone x kept most of its charge over a short off-time, so pre never
+* rose again. A minimum device takes x from the supply below the inverter's
+* threshold in under 50 ns at every corner, and is off while en is high.
+xmxreset x enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pre driver
+* The last stage is four times wider, for the gates of the core's eight precharge switches.
 xmxinv1n xb x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxinv1p xb x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmxinv2n xbb xb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,8 +85,9 @@ xmxinv3p pre xbb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32
 
 * precharge boost, 1.6 mA more into vcm
 * The banks hold about 770 pF, which vcm's own 400 uA fills only after the supply
-* is up. The boost stops early, at a low threshold, so that the vcm diode has the
-* rest of the precharge to pull back the overshoot before the banks are released.
+* is up. The weak PMOS of the first inverter puts its threshold near 0.6 V, so the
+* boost stops early and the vcm diode has the rest of the precharge to pull back the
+* overshoot before the banks are released.
 xmbinv1n bstb x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbinv1p bstb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbinv2n bst bstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -168,7 +168,7 @@ make test    # the measurement code's tests
 `make signoff` runs the whole sign-off of the IP (40 minutes on 8 cores in the CI run of 654d900,
 234 CPU-minutes with the mixer core's configuration and the fault reruns). CI runs both
 configurations through `.ci/run`, which prints the wall time of each stage. `make lo-margin`,
-`make toggle`, `make startup-full` and `make model-records` record runs too long for CI
+`make toggle`, `make toggle-full`, `make startup-full` and `make model-records` record runs too long for CI
 in doc/records/, each naming the commit it was run on, failures too. `make plots` draws
 the datasheet's plots from those records. `make crossings` runs the shortest
 bench of each block at the range crossings and records it in doc/records/crossings.md.
