@@ -477,3 +477,80 @@ deck now runs its one circuit a second time with `alterparam` instead. And
 `linearize` after a run that was stopped early writes zeros from the stop to the
 requested end, so the start-up deck interpolates its nodes onto a 50 ps grid of
 its own that ends where the run did.
+
+The precharge was skipped after a short en pulse
+------------------------------------------------
+
+The timer node x in the bias block charges from en through xrpre (about 140 kohm)
+into xcpre (13 pF), and pre stays high until x passes the first inverter's
+threshold, about 0.87 V at tt. When en fell, only xrpre emptied x again, with a
+time constant near 1.8 us, so after an off-time shorter than about 1.4 us x was
+still above the threshold and pre never rose. vcm loses its current while en is
+low, and the banks then came back through their 20 kohm resistors alone, about
+1.9 us a time constant in the 1 MHz setting.
+
+The reenable bench shows it on the bias block alone, with the 1 MHz banks of the
+four slices lumped into one node (424 bank units, eight 20 kohm resistors and eight
+precharge switches between it and vcm). en falls for 0.2, 1 and 3 us in turn, and
+the row precharge_reenable takes the least time that pre stays high after en rises.
+Without the reset (tests/faults/no_timer_reset.patch on a copy of bbf428c, signoff
+sim of reenable at every corner) pre stayed low after the 0.2 and 1 us off-times,
+and after 3 us it stayed high for only 0.73 to 1.01 us. At tt the bank was still
+outside 2% of vcm 2.3 us after the 1 us off-time, and a development run with one
+1 us off-time from the operating point took 3.06 us to come within 2%.
+
+A minimum NMOS, xmxreset, now pulls x to ground while en is low. From the supply
+it takes x below the threshold in under 50 ns at every corner, and it is off while
+en is high. The timing after a long off-time is unchanged: in development runs of
+the bias block with the same loads at tt, with and without the device, pre fell
+1.27 us after en rose and 0.79 us after a 1 us supply ramp, equal within 1 ns. The
+comment beside the timer had said 0.83 V and 1.1 us, and now gives these figures.
+
+The figures below come from signoff sim of reenable at bbf428c (schematic bias
+block), the figures without the reset from the fault copy. "Bank settling" is the
+longest time after a rise until the bank stays within 2% of its level before the
+first fall. Without the reset it is a lower bound, the 2.3 us window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least precharge, without reset (ns)
+     - Least precharge, with reset (ns)
+     - Bank settling, without reset (us)
+     - Bank settling, with reset (us)
+   * - tt
+     - 0
+     - 1268
+     - at least 2.3
+     - 0.96
+   * - ss_hot
+     - 0
+     - 1719
+     - at least 2.3
+     - 1.31
+   * - ss_cold
+     - 0
+     - 1424
+     - at least 2.3
+     - 1.27
+   * - ff_cold
+     - 0
+     - 903
+     - at least 2.3
+     - 0.69
+
+With the reset, pre is high for most of an off-time, so the banks follow vcm down
+while en is low and come back during the precharge. After a 0.2 us off-time the
+banks at tt used to stay within 2% (vcm fell only to 0.42 V, and the resistors
+barely moved the banks), and now they take 0.96 us, about the length of the
+precharge. Every re-enable now settles in the same time, whatever the off-time.
+The row asks for at least 700 ns, because the banks need about 0.7 us of the
+precharge at ff_cold, where the timer is shortest.
+
+On the whole IP the toggle record (make toggle at bbf428c, extracted core, tt)
+held pre high for 1270 ns after a 0.2 us off-time in the 1 MHz setting, and every
+node was within 2% 0.97 us after en rose. The whole toggle bench, both settings
+and all three off-times, simulates 26.9 us with the clock running. That is 8.4
+times the 3.2 us that the record ran in 16.2 minutes, so only that first window is
+recorded, and make toggle-full runs the rest.
