@@ -2,6 +2,7 @@
 """Runs too long for CI, recorded in doc/records/: make lo-margin, toggle, startup-full, chain-rc."""
 
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -30,24 +31,27 @@ RUNS = {
         "corner": "ss_hot",
         "what": "startup bench with 4.1 us transients instead of 2.8 us, at ss_hot, the slowest corner to settle",
     },
-    # en off and on, then bw_sel 0 to 1, with the clock running
+    # Both settings, en low for 0.2, 1 and 3 us, then bw_sel 0 to 1, with the clock
+    # running. The two settings run side by side: the whole bench is 26.9 us of transient with
+    # the clock running, an estimated two hours or more in one run.
     "toggle": {
         "deck": "benches/toggle.sp",
-        "edit": [],
-        "post": "python3 benches/measure/toggle.py --flo 915e6",
-        "corner": "tt",
-        "what": "toggle bench: en low at 2.5 us and high at 3.5 us, bw_sel high at 6 us, at tt",
-        # the run on the extracted core had not finished after the default 30 minutes
-        "minutes": 120,
+        "parts": [("1 MHz setting", "tt", [(r"foreach bw 0 1", "foreach bw 1")],
+                   "python3 benches/measure/toggle.py --flo 915e6 --runs bw1"),
+                  ("5 MHz setting", "tt", [(r"foreach bw 0 1", "foreach bw 0")],
+                   "python3 benches/measure/toggle.py --flo 915e6 --runs bw0")],
+        "what": "toggle bench: in each channel setting en low for 0.2, 1 and 3 us from 0.5, 3.2 and 6.7 us, "
+                "then in the 5 MHz setting bw_sel high at 12.2 us, at tt",
+        "minutes": 300,
     },
     # chain_915 on the core extracted with resistance, which CI leaves out for its run time
     "chain-rc": {
         "bench": "chain_915",
         "config_edit": [(r'parasitics = "c"', 'parasitics = "rc"'),
                         (r'(name = "chain_915"\n[^\[]*?minutes = )35\b', r"\g<1>240")],
-        "corners": ["tt", "ss_hot"],
+        "parts": [("tt", "tt", [], None), ("ss_hot", "ss_hot", [], None)],
         "extraction": "resistance and capacitance",
-        "what": "chain_915 bench",
+        "what": "chain_915 bench at tt and ss_hot",
     },
 }
 
@@ -63,6 +67,14 @@ def commit():
                           text=True, check=True).stdout.strip()
 
 
+def edited(text, edits, source):
+    for pattern, replacement in edits:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            sys.exit(f"record.py: {source} has {count} places matching {pattern!r}")
+    return text
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in RUNS:
         sys.exit(f"usage: record.py {'|'.join(RUNS)}")
@@ -71,53 +83,58 @@ def main():
     revision = commit()
     BUILD.mkdir(parents=True, exist_ok=True)
     RECORDS.mkdir(parents=True, exist_ok=True)
+    stem = name.replace("-", "_")
 
-    config_text = (ROOT / "signoff" / "rio_fourpath.toml").read_text()
-    for pattern, replacement in run.get("config_edit", []):
-        config_text, count = re.subn(pattern, replacement, config_text)
-        if count != 1:
-            sys.exit(f"record.py: signoff/rio_fourpath.toml has {count} places matching {pattern!r}")
-    bench, copy = run.get("bench"), None
-    if bench is None:
-        bench = "record_" + name.replace("-", "_")
-        deck = (ROOT / run["deck"]).read_text()
-        for pattern, replacement in run["edit"]:
-            deck, count = re.subn(pattern, replacement, deck)
-            if count != 1:
-                sys.exit(f"record.py: {run['deck']} has {count} lines matching {pattern!r}")
+    # one configuration holds every part's bench; a part with no deck edit runs the bench itself
+    config_text = edited((ROOT / "signoff" / "rio_fourpath.toml").read_text(), run.get("config_edit", []),
+                         "signoff/rio_fourpath.toml")
+    parts = run.get("parts", [(None, run.get("corner"), run.get("edit", []), run.get("post"))])
+    benches, copies = [], []
+    for index, (_, _, edits, post) in enumerate(parts):
+        if "bench" in run:
+            benches.append(run["bench"])
+            continue
+        bench = f"record_{stem}_{index}"
         copy = ROOT / "benches" / f"{bench}.sp"
-        copy.write_text(deck)
-        config_text += (f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\npost = "{run["post"]}"\n'
+        copy.write_text(edited((ROOT / run["deck"]).read_text(), edits, run["deck"]))
+        copies.append(copy)
+        benches.append(bench)
+        config_text += (f'\n[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\npost = "{post}"\n'
                         + (f'minutes = {run["minutes"]}\n' if "minutes" in run else ""))
-    config = BUILD / f"{name.replace('-', '_')}.toml"
+    config = BUILD / f"{stem}.toml"
     config.write_text(config_text)
-    corners = run.get("corners", [run.get("corner")])
 
-    def simulate(corner):
-        start = time.monotonic()
-        done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-                               "--out", str((BUILD / f"{name}.{corner}").relative_to(ROOT))],
+    def simulate(index):
+        corner = parts[index][1]
+        started = time.monotonic()
+        done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), benches[index], "--corner", corner,
+                               "--out", str((BUILD / f"{stem}_{index}").relative_to(ROOT))],
                               cwd=ROOT, capture_output=True, text=True)
-        return done.returncode, (done.stdout + done.stderr).strip(), (time.monotonic() - start) / 60
+        return done.returncode, (done.stdout + done.stderr).strip(), (time.monotonic() - started) / 60
 
+    started = time.monotonic()
     try:
-        with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-            finished = list(pool.map(simulate, corners))
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            finished = list(pool.map(simulate, range(len(parts))))
     finally:
-        if copy is not None:
+        for copy in copies:
             copy.unlink()
+    wall = (time.monotonic() - started) / 60
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (usage.ru_utime + usage.ru_stime) / 60
+
     extraction = run.get("extraction", "capacitance only")
-    parts = [f"# Record: {name}\n\nGenerated by `make {name}` (benches/record.py); do not edit.\n"
-             f"Run: `signoff sim` of the {run['what']}, with the mixer core extracted ({extraction}) and the "
-             f"other blocks as schematics, at commit {revision}.\n"]
-    for corner, (status, output, minutes) in zip(corners, finished):
+    text = [f"# Record: {name}\n\nGenerated by `make {name}` (benches/record.py); do not edit.\n"
+            f"Run: `signoff sim` of the {run['what']}, with the mixer core extracted ({extraction}) and the "
+            f"other blocks as schematics, at commit {revision}.\n"
+            f"Run time: {wall:.1f} minutes, {cpu:.1f} CPU-minutes with the extraction of the core"
+            + (f", {len(parts)} runs side by side" if len(parts) > 1 else "") + ".\n"]
+    for (label, corner, _, _), (status, output, minutes) in zip(parts, finished):
         print(output)
-        if len(corners) > 1:
-            parts.append(f"\n## {corner}\n")
-        parts.append(f"\nExit status: {status}. Run time: {minutes:.1f} minutes, extraction included"
-                     + (f", beside {len(corners) - 1} more run(s) of this record" if len(corners) > 1 else "")
-                     + f".\n\n```\n{output}\n```\n")
-    (RECORDS / f"{name}.md").write_text("".join(parts))
+        if label is not None:
+            text.append(f"\n## {label}\n\n")
+        text.append(f"Exit status: {status}. Run time: {minutes:.1f} minutes at {corner}.\n\n```\n{output}\n```\n")
+    (RECORDS / f"{name}.md").write_text("".join(text))
     sys.exit(max(status for status, _, _ in finished))
 
 
