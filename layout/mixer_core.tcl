@@ -1,6 +1,7 @@
 # Magic batch script: draws the mixer core (cells/mixer_core.sp) into build/layout/.
 # Devices come from the kit's generators. Every device terminal drops on met3 to a
-# horizontal met2 track of its net, so a block is a row of devices over its tracks.
+# horizontal met2 track of its net, so a block is a row of devices over its tracks;
+# only the switches reach P and their banks on stacked metal of their own.
 
 # Run from the project's root; Magic saves cells by name in the working folder.
 # Cells left there by an earlier run would be loaded and drawn over, so they go.
@@ -22,6 +23,26 @@ proc via {cut below above x y w h {pad 0.06}} {
     rect $below [expr {$x-$w/2-$pad}] [expr {$y-$h/2-$pad}] [expr {$x+$w/2+$pad}] [expr {$y+$h/2+$pad}]
     rect $above [expr {$x-$w/2-$pad}] [expr {$y-$h/2-$pad}] [expr {$x+$w/2+$pad}] [expr {$y+$h/2+$pad}]
     rect $cut [expr {$x-$w/2}] [expr {$y-$h/2}] [expr {$x+$w/2}] [expr {$y+$h/2}]
+}
+
+# A long contact is drawn as a row of short ones, because Magic's resistance
+# extraction joins the two metals of one contact at a single point: one long
+# contact would carry all of its current through its middle.
+proc vias {cut below above x1 y1 x2 y2 {pad 0.065} {step 1.0} {gap 0.3}} {
+    rect $below [expr {$x1-$pad}] [expr {$y1-$pad}] [expr {$x2+$pad}] [expr {$y2+$pad}]
+    rect $above [expr {$x1-$pad}] [expr {$y1-$pad}] [expr {$x2+$pad}] [expr {$y2+$pad}]
+    set along [expr {$x2 - $x1 >= $y2 - $y1}]
+    set len [expr {$along ? $x2 - $x1 : $y2 - $y1}]
+    set n [expr {max(1, int(($len + $gap) / ($step + $gap)))}]
+    set piece [expr {($len - ($n - 1)*$gap) / $n}]
+    for {set i 0} {$i < $n} {incr i} {
+        set a [expr {($along ? $x1 : $y1) + $i*($piece + $gap)}]
+        if {$along} {
+            rect $cut $a $y1 [expr {$a + $piece}] $y2
+        } else {
+            rect $cut $x1 $a $x2 [expr {$a + $piece}]
+        }
+    }
 }
 
 # The generators draw at the origin of the cell being edited, so each device size
@@ -69,7 +90,6 @@ proc tracks {y0 dir list} {
 
 proc riser_width {net} {
     switch -glob $net {
-        p {return 2.4}
         bb* {return 1.4}
         bank1 - ph - vss - vdd {return 1.0}
         default {return 0.4}
@@ -182,6 +202,63 @@ proc res {x l lower upper y} {
     return [expr {$xc + 2.5}]
 }
 
+# ---------------------------------------------------------------- the switch
+# The switch sits in the slice's inner corner, under the tracks. Its P stripes join
+# on a met2 bar in the lower half, its bb stripes on one in the upper half, as in
+# mos, but each bar carries met3 and met4 over it: P leaves to the left towards the
+# hub, bb rises on a met4 strap over the tracks into the bank plane. The gate bars
+# meet on the right, where the gate and body drop to their tracks.
+proc mixer_switch {x y} {
+    set w 7.0
+    set nf 10
+    set pitch 0.48
+    set ring [expr {$nf*$pitch/2 + 0.655}]
+    set xc [expr {$x + $ring}]
+    set xf0 [expr {$xc - ($nf-1)*$pitch/2}]
+    set xl [expr {$xc - $nf*$pitch/2 - 0.2}]
+    set xr [expr {$xc + $nf*$pitch/2 + 0.2}]
+    set xg [expr {$xc + $ring + 0.9}]
+    set g1 [expr {$w/2 + 0.16}]
+    set b1 0.3
+    set b2 [expr {$w/2 - 0.15}]
+
+    gen sky130_fd_pr__nfet_01v8_lvt $xc $y [list w $w l 0.15 nf $nf guard 1 viagb 100 viagt 100 viagl 0 viagr 0]
+
+    # gate bars and their join
+    foreach s {1 -1} {
+        set yb [expr {$y + $s*($g1 + 0.115)}]
+        rect m1 [expr {$xf0 - 0.145}] [expr {$yb-0.115}] $xg [expr {$yb+0.115}]
+        via via1 m1 m2 $xg $yb 0.26 0.26 0.1
+    }
+    rect m2 [expr {$xg-0.2}] [expr {$y-$g1-0.3}] [expr {$xg+0.2}] [expr {$y+$g1+0.3}]
+
+    # stripes, bb on even ones above, P on odd ones below
+    for {set j 0} {$j <= $nf} {incr j} {
+        set xs [expr {$xc + ($j - $nf/2.0)*$pitch}]
+        set s [expr {$j % 2 ? -1 : 1}]
+        rect m1 [expr {$xs-0.16}] [expr {$y + $s*$b1}] [expr {$xs+0.16}] [expr {$y + $s*$b2}]
+        rect via1 [expr {$xs-0.13}] [expr {$y + $s*($b1+0.04)}] [expr {$xs+0.13}] [expr {$y + $s*($b2-0.04)}]
+    }
+
+    # bars with met3 and met4 over them
+    foreach {x1 s} [list 0 -1 $xl 1] {
+        set ya [expr {$y + $s*($b1+0.02)}]
+        set yb [expr {$y + $s*($b2-0.02)}]
+        rect m2 $x1 [expr {min($ya,$yb)}] $xr [expr {max($ya,$yb)}]
+        vias via2 m2 m3 [expr {$x1+0.12}] [expr {min($ya,$yb)+0.06}] [expr {$xr-0.12}] [expr {max($ya,$yb)-0.06}] 0.06
+        vias via3 m3 m4 [expr {$x1+0.13}] [expr {min($ya,$yb)+0.065}] [expr {$xr-0.13}] [expr {max($ya,$yb)-0.065}]
+    }
+
+    # body tap on the ring's upper side
+    set yr [expr {$y + $w/2 + 0.785}]
+    via via1 m1 m2 $xc $yr 0.26 0.26 0.06
+    rect m2 [expr {$xc-0.19}] [expr {$yr-0.19}] [expr {$xc+0.85}] [expr {$yr+0.19}]
+
+    drop ph $xg $y
+    drop vss [expr {$xc+0.6}] $yr 0.38
+    return [list [expr {$y-$b2+0.02}] [expr {$y-$b1-0.02}] $xg [expr {$y+$b1+0.02}]]
+}
+
 # ---------------------------------------------------------------- one slice
 # Unit pitch of the kit's MIM array; capacitor grid of 10 by 11, its corner at
 # column 0, row 0 next to the switch. Bank 5 takes columns 0-4 of rows 0-2, bank 1
@@ -191,19 +268,28 @@ set pitch_y 31.6
 set cols 10
 
 proc slice {} {
-    global pitch_x pitch_y cols slice_track
+    global pitch_x pitch_y cols slice_track track landing
     edit mixer_core_slice
-    tracks 0.8 1 {p 3.0 vss 2.0 vdd 2.0 vcm 0.6 pre 0.6 bw_sel 0.6 lob 0.8 ph 1.2 bb 2.0 bank1 1.5}
-    global track
+    set ysw 4.7
+    tracks [expr {$ysw + 5.6}] 1 {vss 2.0 vdd 2.0 vcm 0.6 pre 0.6 bw_sel 0.6 lob 0.8 ph 1.2 bb 2.0 bank1 1.5}
     array set slice_track [array get track]
     set top [expr {[lindex $track(bank1) 0] + 0.75}]
     set y [expr {$top + 17.0}]
 
-    # devices, switch nearest P; the driver beside it
-    set x 4.0
-    lassign [mos $x nfet_01v8_lvt 7 0.15 10 bb ph p vss $y -1] x xbb
-    set bbdrops [list $xbb]
-    set x [expr {[lindex [mos [expr {$x+1.5}] nfet_01v8 6 0.15 6 vss lob ph vss $y -1] 0] + 1.5}]
+    # switch below the tracks, nearest P
+    lassign [mixer_switch 0.5 $ysw] p_low p_high xgate ybb0
+
+    # switch to its bank on a met4 strap over the tracks, tied to the bb track too
+    lassign $track(bb) ybb
+    rect m4 0.5 $ybb0 [expr {$xgate + 1.0}] [expr {$ybb - 0.9}]
+    via via2 m2 m3 6.25 $ybb 3.8 1.6
+    via via3 m3 m4 6.25 $ybb 3.8 1.6 0.08
+    lappend landing(bb) 6.25
+
+    # drivers, precharge, resistors and select switch in the row above the tracks
+    set x 10.0
+    set bbdrops {}
+    set x [expr {[lindex [mos $x nfet_01v8 6 0.15 6 vss lob ph vss $y -1] 0] + 1.5}]
     set x [expr {[lindex [mos $x pfet_01v8 6 0.15 12 vdd lob ph vdd $y -1] 0] + 1.5}]
     set x [expr {[lindex [mos $x nfet_01v8 5 0.15 2 vcm pre bb vss $y -1] 0] + 1.5}]
     set x [expr {[res $x 21 vcm bb $y] + 1.5}]
@@ -216,7 +302,7 @@ proc slice {} {
     # tracks; the shared ones leave at x = 0 towards the channel
     set xs_right [expr {$cols*$pitch_x + 1.0}]
     set exits {}
-    foreach net {p vss vdd vcm pre bw_sel lob} { dict set exits $net 0 }
+    foreach net {vss vdd vcm pre bw_sel lob} { dict set exits $net 0 }
     dict set exits vss [list 0 $xs_right]
     draw_tracks $exits
 
@@ -273,7 +359,7 @@ proc slice {} {
         via via2 m2 m3 $xu $yvss 1.8 1.6
     }
     save mixer_core_slice
-    return [list $y0 [expr {$cy0 + 10*$pitch_y + 16.0}] $cy0]
+    return [list $y0 [expr {$cy0 + 10*$pitch_y + 16.0}] $cy0 $p_low $p_high]
 }
 
 # ---------------------------------------------------------------- centring row
@@ -326,7 +412,7 @@ proc centre {xleft ytop} {
 # ---------------------------------------------------------------- top cell
 # Slices sit in the four quadrants around P, mirror images of slice 0, with
 # their switches at the inner corner: every branch to P has the same length.
-lassign [slice] ysheet ytop cy0
+lassign [slice] ysheet ytop cy0 p_low p_high
 array set track [array get slice_track]
 set v 10.0
 set c 1.0
@@ -339,8 +425,8 @@ dict for {k q} $quadrant {
 }
 
 # each slice's shared tracks run on into the channel, where met3 risers join
-# the top and bottom pairs
-set riser {p {0 3.0} vss {-3.4 2.0} vdd {3.4 2.0} vcm {-5.6 0.6} pre {5.6 0.6} bw_sel {-6.8 0.6}}
+# the top and bottom pairs; the vss riser is the wide middle one
+set riser {vss {0 4.0} vdd {3.5 2.0} vcm {-3.0 0.6} pre {5.4 0.6} bw_sel {-4.4 0.6}}
 dict for {k q} $quadrant {
     lassign $q orient sx sy
     foreach net [dict keys $riser] {
@@ -356,9 +442,45 @@ dict for {net r} $riser {
     foreach s {1 -1} {
         via via2 m2 m3 $xr [expr {$s*($c + $ty)}] [expr {$wr-0.12}] [expr {$tw-0.2}]
     }
+    set y1 [expr {$net eq "vss" ? $c + $ytop : $c + $ty}]
     set y2 [expr {$net in {vss vdd vcm} ? $ybottom : -($c + $ty)}]
-    rect m3 [expr {$xr-$wr/2}] [expr {$c + $ty}] [expr {$xr+$wr/2}] $y2
+    rect m3 [expr {$xr-$wr/2}] $y1 [expr {$xr+$wr/2}] $y2
     label_on $net m3 $xr 0
+}
+
+# P hub: an arm of met4 and met5 from each switch's P plates to a bar on the
+# axis, the port in its middle
+set yp1 [expr {$c + $p_low}]
+set yp2 [expr {$c + $p_high}]
+dict for {k q} $quadrant {
+    lassign $q orient sx sy
+    set ya [expr {$sy*$yp1}]
+    set yb [expr {$sy*$yp2}]
+    rect m4 0 $ya [expr {$sx*($v + 1.0)}] $yb
+    rect m5 0 $ya [expr {$sx*($v + 0.5)}] $yb
+    set xa [expr {$sx*2.0}]
+    set xb [expr {$sx*($v + 0.18)}]
+    vias via4 m4 m5 [expr {min($xa,$xb)}] [expr {min($ya,$yb)+0.32}] [expr {max($xa,$xb)}] [expr {max($ya,$yb)-0.32}] 0.32 2.0 0.6
+}
+foreach layer {m4 m5} { rect $layer -1.6 -$yp2 1.6 $yp2 }
+vias via4 m4 m5 -1.28 [expr {0.32-$yp2}] 1.28 [expr {$yp2-0.32}] 0.32 2.0 0.6
+label_on p m4 0 0
+
+# vss spine on met4 and met5 over the channel, clear of the hub, and met3 strips
+# that join it to the bottom-plate sheets along bank 5
+foreach s {1 -1} {
+    set yend [expr {$s*($c + $ytop)}]
+    set y4 [expr {$s*($yp2 + 0.5)}]
+    set y5 [expr {$s*($yp2 + 1.7)}]
+    rect m4 -9.5 $y4 9.5 $yend
+    rect m5 -9.5 $y5 9.5 $yend
+    vias via3 m3 m4 -1.87 [expr {min($y4,$yend)+0.1}] 1.87 [expr {max($y4,$yend)-0.1}] 0.065 2.0
+    vias via4 m4 m5 -9.15 [expr {min($y5,$yend)+0.35}] 9.15 [expr {max($y5,$yend)-0.35}] 0.32 2.0 0.6
+    set ys1 [expr {$s*($c + $ysheet)}]
+    foreach sx {1 -1} {
+        rect m3 [expr {$sx*5.5}] $ys1 [expr {$sx*11.5}] $yend
+        vias via3 m3 m4 [expr {min($sx*5.7,$sx*9.3)}] [expr {min($ys1,$yend)+0.1}] [expr {max($sx*5.7,$sx*9.3)}] [expr {max($ys1,$yend)-0.1}] 0.065 2.0
+    }
 }
 
 # per-slice nets, labelled where they are reached from the top cell
@@ -386,7 +508,7 @@ foreach net {vss vdd vcm} {
     rect m3 [expr {$xr-$wr/2}] $ybottom [expr {$xr+$wr/2}] $ty
     via via2 m2 m3 $xr $ty [expr {$wr-0.12}] [expr {$tw-0.2}]
 }
-draw_tracks [dict create vdd {-3.4 3.4} vss {-3.4 3.4} vcm {-5.6 -5.6} en {-180} ibgm {-180}]
+draw_tracks [dict create vdd {3.5} vss {0} vcm {-3.0} en {-180} ibgm {-180}]
 label_on en m2 -179.5 [lindex $track(en) 0]
 label_on ibgm m2 -179.5 [lindex $track(ibgm) 0]
 
