@@ -304,10 +304,68 @@ than the chain reports. In band it adds 12 ohm to some 400 ohm of ZL, and out of
 band n times 12 ohm, about 1 ohm, to the input impedance. The pending list keeps
 the chain on the resistive extraction open.
 
-A planted fault narrows one slice's strap from P (tests/faults/narrow_p_strap.patch)
-and moves that branch from 26.9 to 28.3 ohm, which the slice_r_spread row (3%)
-catches. The slice_c_spread row (1%) catches a bank unit left off its plate, which
-is 6.7% of Cb5.
+In that drawing a planted fault narrowed one slice's strap from P
+(tests/faults/narrow_p_strap.patch) and moved that branch from 26.9 to 28.3 ohm,
+which the slice_r_spread row (3%) caught. The slice_c_spread row (1%) catches a bank
+unit left off its plate, which is 6.7% of Cb5.
+
+The wiring's share of a branch was 12 ohm
+-----------------------------------------
+
+The first drawing put each switch in the middle of its slice's device row. P left it
+on a 2.4 um met3 riser and a 3 um met2 track, 60 um in all, to a riser in the channel,
+bb went up a 1.4 um riser and through a single 0.8 um via3 into the bank plane, and
+each bottom-plate sheet reached vss through a 2 um met3 strap. The slice_wiring row
+in signoff/mixer_core.toml reads the share at the ports: the largest branch from P
+with the shunt at P taken out, less a bare switch of the schematic's size into 15
+kit units, read the same way in the same bench. The shunt matters, because P's
+capacitance in parallel with a branch lowers its real part by about twice the
+branch resistance times C_P over C_bank, some 0.4 ohm here.
+
+Each switch now sits in its slice's inner corner, below the tracks. Its P bar carries
+met3 and met4, and an arm of met4 and met5 joins it to a bar on the axis that holds
+the port. Its bb bar carries met3 and met4 too and rises on an 8 um met4 strap over
+the tracks into the bank plane. The four bottom-plate sheets join a vss spine of
+met3, met4 and met5 in the channel, with its port at the centre like P's. The drivers stay
+in the device row, and the slice grew by 5.8 um.
+
+Magic's resistance extraction joins the two metals of a contact at a single point,
+so a long via carries all of its current through its middle. With the long vias
+drawn as single rectangles the share read 7.32 ohm at tt, mostly because the vss
+current climbed the met3 spine to the middle of its via. Every long via is now drawn as a
+row of short ones, and the share reads as below (ohm, `signoff sim
+signoff/mixer_core.toml mixer_core_slices` at all four corners, extracted with
+resistance; before is the drawing of 747a2ec with the new bench, after is 6fb15fe).
+
+=========  ============  ==============  ============  ==============  ============
+Corner     Switch alone  Branch before   Share before  Branch after    Share after
+=========  ============  ==============  ============  ==============  ============
+tt         15.59         27.81           12.22         22.28           6.68
+ss_hot     28.05         40.51           12.46         34.95           6.90
+ss_cold    18.41         30.77           12.36         25.21           6.80
+ff_cold    9.29          21.36           12.07         15.85           6.56
+=========  ============  ==============  ============  ==============  ============
+
+The branch is the largest of the four. The core is extracted once for all corners,
+so the share moves only with the switch. The capacitance at P with every switch off
+fell from 302 to 239 fF at tt, and, less four bare switches' own 35.8 fF each, from
+159 to 96 fF. The capacitors on P in the capacitance-only extraction (`signoff extract
+signoff/rio_fourpath.toml mixer_core`) sum to 90 fF at 6fb15fe against 153 fF before.
+
+The 4 ohm limit is not met, and the wiring cannot meet it. Summing the power in each
+resistor of the extracted netlist (tt, slice 0, 6fb15fe, the ten fingers replaced by
+fixed resistors of ten times 15.3 ohm) puts 5.8 ohm inside the switch's own outline:
+the kit generator's source and drain contacts, which Magic extracts at about 12 ohm
+for a 7 um stripe, and the two end stripes, which it extracts at over 100 ohm each.
+The fingers' uneven share of the current adds 0.2 ohm. The wiring outside the switch
+is 0.7 ohm: 0.26 in P's arm and hub, 0.25 in the bb strap and plane and 0.19 in the
+vss return. A wider switch would lower the contacts' share, but it is a circuit
+change and adds capacitance at P, so the row stays open.
+
+The planted fault now draws slice 2's arm as a 0.4 um met4 strap. It adds 0.9 ohm to
+that branch at every corner, and slice_r_spread reads 4.1% at tt, 3.6% at ss_cold,
+5.7% at ff_cold and 2.6% at ss_hot, so the sign-off catches it (`signoff run
+signoff/mixer_core.toml` at 6fb15fe).
 
 The drawn sinks moved the banks by 16 mV
 ----------------------------------------

@@ -105,15 +105,18 @@ settings, the blocker desensitization curve and the two-tone sweep.
 
 The mixer core is drawn by layout/mixer_core.tcl from the kit's device generators
 (`make layout`, into build/layout/). Its four slices are one cell placed four times
-about the star node P, and the centring pairs and sinks sit common-centroid with
-dummies in a row below them. signoff/mixer_core.toml checks DRC, LVS and the match
-of the four slices on the core extracted with resistance. Every other bench that
-holds the core simulates it extracted with capacitance only (design notes).
+about P, each with its switch in the inner corner, so the four switches meet at a
+small met4 and met5 hub that holds the port. The centring pairs and sinks sit
+common-centroid with dummies in a row below them. signoff/mixer_core.toml checks DRC,
+LVS, the match of the four slices and the wiring's share of a branch on the core
+extracted with resistance. Every other bench that holds the core simulates it
+extracted with capacitance only (design notes).
 
 | Figure | Value | Source |
 |---|---|---|
-| mixer_core.area_um2 | 584,540 um^2 (about 683 um by 856 um) | `signoff run signoff/mixer_core.toml` at commit 504cd03, SIGNOFF PASS |
-| wiring capacitance at P | 153 fF | the capacitors on P in the capacitance-only extraction of `signoff sim` runs at commit 4da9a54 (the star is unchanged since) |
+| mixer_core.area_um2 | 592,470 um^2 (about 683 um by 867 um) | `signoff run signoff/mixer_core.toml` at commit 6fb15fe, SIGNOFF FAIL on slice_wiring alone |
+| wiring capacitance at P | 90 fF | the capacitors on P in the capacitance-only extraction (`signoff extract signoff/rio_fourpath.toml mixer_core`) at commit 6fb15fe |
+| wiring's share of a branch | 6.56 to 6.90 ohm over the corners, 6.68 ohm at tt | slice_wiring in `signoff run signoff/mixer_core.toml` at commit 6fb15fe, extracted with resistance |
 
 ![The drawn mixer core](doc/mixer_core_layout.png)
 
