@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/rio_fourpath.toml
 PYTHON ?= python3
 
-.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle startup-full crossings model-records clean
+.PHONY: all deps chain model test layout layout-png signoff results plots ci-time bench-forms lo-margin toggle startup-full crossings model-records offset-records offset-plot clean
 
 all: test chain
 
@@ -73,6 +73,13 @@ startup-full:
 # the model's sweeps: gain and S11 against offset, blocker desensitization, two tones
 model-records: deps layout
 	$(PYTHON) benches/model_record.py
+
+# the running-LO offset bench in its longer forms, and its settling picture
+offset-records: deps layout
+	$(PYTHON) benches/offset_records.py
+
+offset-plot: deps
+	$(PYTHON) benches/offset_plot.py
 
 # the shortest bench of each block at the range crossings
 crossings:
