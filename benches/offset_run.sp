@@ -1,8 +1,8 @@
 offset_run: output DC offset with the LO running and no RF drive, 5 MHz setting
-* The DC point does not depend on the bank capacitance, only the settling does. The
-* 5 MHz setting is the worse of the two for the offset, since each bank has one
-* 20 kohm resistor to vcm against two in the 1 MHz setting, and it settles eight
-* times faster.
+* The DC point does not depend on the bank capacitance, only the settling does, and
+* the 5 MHz setting settles eight times faster. The 1 MHz setting's second 20 kohm a
+* bank halves the banks' common offset, and the outputs read within 0.13 mV of the
+* 5 MHz setting's (doc/records/offset_run.md).
 .param flo=915e6 bwsel=0
 .param period={1/flo} lowfrac=0.2466
 .csparam period={period}

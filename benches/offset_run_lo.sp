@@ -4,6 +4,9 @@ offset_run_lo: output DC offset with lo_gen running the LO, no RF drive, 5 MHz s
 * offset_run. The banks start from the operating point and the duty loop from the
 * divider's start state, so the run is 150 ns: 50 ns for the duty loop, then five of
 * the banks' 19 ns.
+* lo_gen's operating point can leave every switch off, and P then floats to wherever
+* leakage puts it: 0.14 V in one sample, which Cc dumped into the banks as a 25 mV
+* drop of their common level. P starts at the banks' mean instead.
 .param flo=915e6 bwsel=0
 .param period={1/flo}
 .csparam period={period}
@@ -46,6 +49,8 @@ cqn out_qn 0 1p
 * LO generator and its clock, 0 dBm available from 50 ohm
 xlo vdd 0 vdd clk2x lob0 lob1 lob2 lob3 lo_gen
 .ic v(xlo.q)=0 v(xlo.x)={vdd} v(xlo.a)=0
+.param pstart=0.5
+.ic v(p)={pstart}
 vclk ck 0 sin(0 0.632 {2*flo})
 rclk ck clk2x 50
 
@@ -59,6 +64,11 @@ save bb0 bb1 bb2 bb3 vcm out_ip out_in out_qp out_qn
 let step = period / 64
 let tmax = period / 128
 let stop = 137 * period
+op
+let level = (v(bb0) + v(bb1) + v(bb2) + v(bb3)) / 4
+set level = $&level
+alterparam pstart = $level
+reset
 tran $&step $&stop 0 $&tmax
 let outi = v(out_ip) - v(out_in)
 let outq = v(out_qp) - v(out_qn)
