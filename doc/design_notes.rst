@@ -477,3 +477,40 @@ deck now runs its one circuit a second time with `alterparam` instead. And
 `linearize` after a run that was stopped early writes zeros from the stop to the
 requested end, so the start-up deck interpolates its nodes onto a 50 ps grid of
 its own that ends where the run did.
+
+The banks stay apart with the LO running
+----------------------------------------
+
+The offset budget and the two notes on the banks above took a DC stand-in with
+every switch on for the mixer in operation, and read the banks tied together
+through P (0.025 mV between the banks of a bbamp, a common level of at most 8.7 mV).
+A running mixer has no such tie. P has no DC path, because Cc blocks it, and the
+banks only pass the charge on P's capacitance from one to the next once a period,
+about fLO·C_RF. offset_run measures the outputs with the LO running (signoff sim
+of offset_run at 56f08f1, tt, 30 samples, extracted core, ideal phases): the I and Q
+bank differences settle at about half their static values, turned by 90 degrees
+(doc/records/offset_run.md), and the banks keep their common level, −16.7 to
+40.0 mV against vcm. The larger output offset reads 0.85 to 8.81 mV against the
+budget's 12.5 mV, so the row output_offset_mismatch holds and no cell was changed.
+The budget's text now says how the banks are tied.
+
+The offset bench took a minute a sample
+---------------------------------------
+
+The first offset_run started from the operating point and needed about 100 ns of
+transient, 60 s a sample and 30 CPU-minutes for the row's 30 samples, because the
+banks' I and Q differences decay with 19 ns. Three things stood in the way of a
+shorter run, in development runs of the deck at tt (signoff sim, extracted core). Any start with more than one switch on released their channel
+charge into the banks, 3.3 mV of common level that relaxes only through the bank
+resistors. A start in the middle of phase 0 with equal banks dropped bank 0 by its
+2.6 mV turn-off step at the end of the phase. And with the default trtol the step
+control rejected steps, so the steps did not repeat each period and the output's
+period means scattered by some 0.3 mV. The deck now measures the turn-off step in
+a one-period run, starts the banks from a snapshot of the running state (their
+common level, their differences at K times the static ones, bank 0 one step
+higher), and holds every step at a 64th of the period with trtol=20. It reads
+within 0.07 mV of 100-period runs in 14 periods, 9 to 16 s a sample.
+
+With lo_gen in place of the ideal phases, one sample's operating point left every
+switch off, so P floated to 0.14 V and Cc dumped the difference into the banks as a
+25 mV drop of their common level. offset_run_lo now starts P at the banks' mean.

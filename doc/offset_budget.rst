@@ -33,18 +33,70 @@ of range:
      - 2.5 mV
      - 1.0 mV at the banks
      - bank_pair_mismatch
-   * - total
+   * - total, with the LO running
      - 12.5 mV
-     -
-     -
+     - 12.5 mV at the output
+     - output_offset_mismatch
 
-The bbamp takes most of the budget because its pair is the one source that
-reaches the output in operation. The banks' share is divided by the bbamp's
-largest gain, 2.4 at ss_cold (2.1 at tt). banks_pair measures it with every
-switch off, where each bank keeps its own offset. With the LO running, the
-switches tie the four banks together through P with about 4·Ron against each
-bank's 20 kohm to vcm, so the difference shrinks by two orders of magnitude and
-the limit is a conservative one.
+The bbamp takes most of the budget because its pair is the largest source that
+reaches the output. The banks' share is divided by the bbamp's largest gain, 2.4 at
+ss_cold (2.1 at tt). banks_pair measures it with every switch off, where each bank
+keeps its own offset.
+
+With the LO running the banks are not tied together at DC. P has no DC path,
+because Cc blocks it from the LNA, so the banks can only exchange the charge on
+P's capacitance, which each switch hands on to the next bank once a period. That
+is a conductance near fLO·C_RF, about 0.9 mS. It is of the same order as the
+centring pairs' transconductance, and it cancels their rotation between the I and
+Q banks, so the bank differences shrink only to about half their static value and
+turn by about 90 degrees. The switches can carry no net current into the banks, so
+the LO leaves their common level where it is. Both reach the output, the common
+level through the bbamps' common-mode rejection, so the total is measured on the
+outputs themselves.
+
+offset_run drives the drawn core's final inverters with ideal phases shaped as
+lo_gen's outputs at tt (24.66% low, edges near 40 ps), runs the receiver with its
+LNA and no RF drive in the 5 MHz setting, and reads the mean differential output of
+I and Q over whole LO periods. The banks' I and Q differences decay with about
+19 ns (16.6 to 20.7 ns in the record below), so a start from their static values
+would need some 95 ns. The deck starts instead
+from a snapshot of the running state, with the differences at 0.06 − 0.49j times
+the static ones (for I + jQ), and the run takes 14 LO periods. The output moves by
+less than 0.05 mV over its last 5 periods, or the measurement fails.
+
+The run of 30 samples at tt (``signoff sim`` of offset_run at commit 56f08f1, core
+extracted with capacitance only, the other blocks as schematics, ideal phases)
+reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - output_offset_mismatch, the larger of I and Q, worst sample
+     - 8.81 mV (sample 30, I 8.81 mV, Q 5.74 mV), against 12.5 mV
+   * - the same, median of the 30 samples
+     - 3.60 mV
+   * - I output, mean and standard deviation
+     - 0.48 mV and 3.85 mV (−8.12 to 8.81 mV)
+   * - Q output, mean and standard deviation
+     - 0.10 mV and 3.28 mV (−6.62 to 5.74 mV)
+   * - bank levels against vcm
+     - −16.7 to 40.0 mV, the four banks of a sample within 1.3 mV of each other
+   * - simulation time
+     - 6.4 CPU-minutes for the 30 samples, at most 16.5 s a sample
+
+doc/records/offset_run.md (``make offset-records`` at commit 56f08f1, the same
+views) holds the bench's longer forms for samples 1 and 2. Over 100 LO periods the
+outputs read within 0.07 mV of the 14-period bench, from either start, the banks'
+common level within 0.22 mV of its static value, and doc/offset_run_settling.png
+shows the two starts. The 1 MHz setting, run for 400
+periods, reads the outputs within 0.13 mV of the 5 MHz setting, while its second
+20 kohm a bank halves the banks' common offset. With lo_gen in place of the ideal
+phases (offset_run_lo, 137 periods) the outputs move, against the ideal phases
+(their 100-period form in the samples), by +0.47 mV (I) and −0.31 mV (Q) without mismatch, by −0.02 and −0.15 mV in sample 1
+and by +1.50 and −0.30 mV in sample 2, so lo_gen's own mismatch, which the row leaves out, can take a further
+millivolt or more of the budget.
 
 Banks
 -----
@@ -61,4 +113,6 @@ The bbamp's input pair keeps its margin over vcm ± 50 mV, so the switch is the
 tighter bound on the banks' common level.
 
 The row bank_dc holds the systematic part at every corner, at most 10 mV, and
-the 14 mV includes it.
+the 14 mV includes it. The LO does not help here. With it running the banks keep
+their common offset (up to 40.0 mV in offset_run's 30 samples above), so
+bank_dc_mismatch's static figure is also the level in operation.
