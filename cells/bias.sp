@@ -50,10 +50,10 @@ xmlb vg_amp om vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 xmbbi ibb_i nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbbq ibb_q nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* band-centring transconductors, 51 uA
-* 35 uA centred the band before Cc's bottom plate and the drawn core's 153 fF at P
-* were counted, which pull the band about 1.2 MHz further down
-xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=5.1 l=1 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* band-centring transconductors, 46 uA
+* The redrawn core puts 90 fF of wiring on P where the first drawing put 153 fF, so
+* the band sits higher and 46 uA splits the corners' spread about zero, as 51 uA did before
+xmgm ibgm nref vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
 
 * vcm, 400 uA into a wide low-Vt diode
 * Weak inversion puts vcm near 0.5 V, and the low 1/gm charges the banks quickly

@@ -52,21 +52,21 @@ xmpre1 bank1 pre vcm vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9
 xmeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror from ibgm, 50 uA
+* mirror from ibgm, 45 uA
 * Wide, so that at ss_cold the tails stay saturated and the ibgm sink in bias keeps
 * its Vds. At 5 um the tails lost 20% of their current there.
 xmref ibgm ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmrefoff ibgm en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Q into I, 115 uA tail
-* 0.77 mS a device at tt moves the band up by about 4 MHz with the 5 MHz banks.
+* Q into I, 103 uA tail
+* 0.71 mS a device at tt moves the band up by about 3.9 MHz with the 5 MHz banks.
 * Wide devices in weak inversion give that gm with the least current, and so the
 * least noise from the sinks.
 xmtq tailq ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmq3 bb0 bb3 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 xmq1 bb2 bb1 tailq tailq sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
-* I into Q, 115 uA tail
+* I into Q, 103 uA tail
 xmti taili ibgm vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmi2 bb3 bb2 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 xmi0 bb1 bb0 taili taili sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4

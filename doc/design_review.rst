@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 and the plan side by side and working concrete cases by hand. A second reading of
 the plan later added cases S1 to S5. A reading of the plan for the drawn core and
 the model added D1 to D5, a review of the first landing's circuits and runs
-added T1 to T7, and a review of the landed design in operation added V5. Each row gives the case that failed, how bad it was, what changed,
+added T1 to T7, and a review of the landed design in operation added V1 to V5. Each row gives the case that failed, how bad it was, what changed,
 and the test or run that now covers it.
 
 .. list-table::
@@ -230,6 +230,58 @@ and the test or run that now covers it.
      - minor
      - None needed: settled by 61 ns, against 0.7 us of precharge.
      - lo_start, row lo_start (at most 100 ns)
+   * - V1
+     - Blocker tolerance was shown in the 1 MHz setting only. In the 5 MHz
+       setting the gain at fLO+10 MHz is only 3.4 dB below the band's, so a
+       -20 dBm blocker there drives I past the bbamp's linear swing, and the
+       datasheet said that most of a blocker is reflected where S11 out of
+       band, near -4.7 dB, reflects about a third of its power.
+     - serious
+     - The model bench prints the 1 dB desensitization point at fLO+10 and
+       fLO+50 MHz in both settings (-10.8, -3.3, -24.6 and -12.9 dBm at tt,
+       signoff sim of the model bench at 393e692). The datasheet rates the
+       blocker per setting with a curve of each, and its text and the
+       README's say what S11 reflects.
+     - model bench, rows blocker_p1db, blocker_1m_50m, blocker_5m_10m and
+       blocker_5m_50m (printed without a limit); make model-records
+   * - V2
+     - The output offset with the LO running was never measured. P has no DC
+       path, so the banks are tied only through C_RF, and the offset budget
+       said they were tied through about 4·Ron. banks_pair's 2.7 mV could
+       then survive to the output beside the bbamp's own offset.
+     - serious
+     - A bench with the LO running (ideal phases into the drawn core's final
+       inverters, the LNA in place, no RF drive) reads each output's DC in 30
+       mismatch samples. About half of a pair's difference stays, turned by
+       90 degrees, and the larger of the I and Q offsets reads at most 8.25 mV
+       (signoff sim of offset_run on the redrawn core). lo_gen's own mismatch,
+       left out of the bench, moved it by up to 1.5 mV in two samples (make
+       offset-records). The budget's text is corrected.
+     - offset_run, row output_offset_mismatch (at most 12.5 mV, 30 samples
+       at tt); make offset-records
+   * - V3
+     - The precharge timer's node x had no reset, so after an en off-time
+       shorter than about 1.4 us pre never rose and the 1 MHz banks took about
+       8 us to settle through their resistors.
+     - serious
+     - A small NMOS discharges x while en is low. After off-times of 0.2, 1
+       and 3 us pre is high for at least 903 ns (ff_cold) and the banks settle
+       within 1.31 us (ss_hot), signoff sim of the reenable bench at bbf428c.
+     - reenable bench, row precharge_reenable (at least 700 ns), planted
+       fault no_timer_reset; make toggle in both settings
+   * - V4
+     - The resistive extraction read 26.9 ohm from P into a bank, of which
+       11.8 ohm was the star, the straps and the plates. It costs rejection
+       and about 0.3 dB of out-of-band S11, and the chains do not see it.
+     - serious
+     - The star and straps are redrawn on stacked met4 and met5 with the
+       switches next to a central hub. The wiring's share fell from 12.2 to
+       6.7 ohm at tt against 4 ohm, and about 5.8 ohm of what is left is the
+       switch's own contacts as the kit's generator draws them (signoff sim of
+       mixer_core_slices at 6fb15fe). The chain on the resistive extraction is
+       recorded at tt and ss_hot.
+     - mixer_core.toml, row slice_wiring (pending, first attempt); planted
+       fault narrow_p_strap; make chain-rc
    * - V5
      - The band-centre rows' about text holds "\|V_P\|", which the sign-off's
        table escapes, so the results table and the datasheet, which looked
