@@ -203,12 +203,12 @@ and the test or run that now covers it.
      - The design review named make lo-margin and make toggle as coverage, and
        no record existed.
      - serious
-     - The records are made and committed, each naming its commit:
-       lo-margin and startup-full (0.95 us at ss_hot) at 829492a, crossings at
-       504cd03. make toggle at 829492a did not finish within 30 minutes on the
-       extracted core and was recorded as a failure; with 120 minutes it ran
-       at ce94ff3 (en settles 1.02 us after it goes high, bw_sel within 2% at
-       once, 0.23 mV left at the I output).
+     - The records are made and committed, each naming its commit. make
+       toggle runs both settings side by side with en off for 0.2, 1 and 3 us
+       and the bw_sel step (at 8d90419, before the core's wiring was redrawn
+       and the centring current changed: every node within 2% 0.97 us after
+       en rises, 0.12 mV left at the I output after bw_sel). lo-margin was
+       rerun at 83e9459.
      - doc/records/
    * - T5
      - The README's results table disagreed with the run it named.
