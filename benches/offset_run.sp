@@ -57,14 +57,16 @@ blo3 lob3 0 v = {vdd/2}*(1 - tanh((cos(6.2831853*flo*time - 6.2831853*3/4) - {lo
 * 5 tau, 95 ns. The switches add about Cb/tau = 1.4 mS to each of the I and Q modes
 * and cancel the centring pairs' rotation, so the running differences are near K
 * times the static ones, for I + jQ, with K near (gR - j*gm)/(gR + Cb/tau). The banks
-* start there, with K = 0.06 - 0.49j from long runs (doc/records/offset_run.md), at
+* start there, with K = 0.06 - 0.45j: the long runs (doc/records/offset_run.md) read
+* 0.06 - 0.49j with 51 uA of centring current, and its imaginary part is scaled to
+* the pairs' 0.71 mS at 46 uA. They start at
 * their common level, and bank 0, whose switch is on, one turn-off step higher. What
 * is left then settles within 15 ns.
 * The snapshot puts P at bank 0's level, a few mV above P's running mean, and Cc
 * carries that into the banks' common level, some 0.3 mV that relaxes only through
 * the bank resistors. The bank levels are good to that. The outputs see it only
 * through the bbamps' common-mode rejection.
-.param kre=0.06 kim=-0.49
+.param kre=0.06 kim=-0.45
 .csparam kre={kre}
 .csparam kim={kim}
 .param start0=0.5 start1=0.5 start2=0.5 start3=0.5
@@ -123,8 +125,9 @@ alterparam start2 = $start2
 alterparam start3 = $start3
 reset
 
-* 4 periods for the bbamps and the fast bank modes, then two windows of 5
-let stop = 14 * period
+* 9 periods for the bbamps and the fast bank modes, then two windows of 5. With 4 the
+* slowest of 30 samples still moved 0.051 mV over its last window.
+let stop = 19 * period
 tran $&step $&stop 0 $&step
 let outi = v(out_ip) - v(out_in)
 let outq = v(out_qp) - v(out_qn)

@@ -253,8 +253,9 @@ and the test or run that now covers it.
      - A bench with the LO running (ideal phases into the drawn core's final
        inverters, the LNA in place, no RF drive) reads each output's DC in 30
        mismatch samples. About half of a pair's difference stays, turned by
-       90 degrees, and the larger of the I and Q offsets reads at most 8.25 mV
-       (signoff sim of offset_run on the redrawn core). lo_gen's own mismatch,
+       90 degrees, and the larger of the I and Q offsets reads at most 8.20 mV
+       (signoff sim of offset_run on the redrawn core with 46 uA of centring
+       current). lo_gen's own mismatch,
        left out of the bench, moved it by up to 1.5 mV in two samples (make
        offset-records). The budget's text is corrected.
      - offset_run, row output_offset_mismatch (at most 12.5 mV, 30 samples
