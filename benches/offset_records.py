@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from record import commit
+
 BUILD = ROOT / "build" / "records"
 OUT = BUILD / "offset"
 RECORDS = ROOT / "doc" / "records"
@@ -17,30 +21,20 @@ SAMPLES = 2
 FLO = 915e6
 FIGURES = ("offset_i_mv", "offset_q_mv", "bank0_mv", "bank1_mv", "bank2_mv", "bank3_mv")
 
-LONG = (r"let stop = 14 \* period", "let stop = 100 * period")
+LONG = (r"let stop = 19 \* period", "let stop = 100 * period")
 # bench: deck, edits, what it is, whether it also runs without mismatch
 FORMS = {
     "offset_run": ("benches/offset_run.sp", [], "the bench as signed off, 14 LO periods", True),
     "offset_long": ("benches/offset_run.sp", [LONG], "the bench's own start, 100 LO periods", False),
-    "offset_static": ("benches/offset_run.sp", [(r"\.param kre=0\.06 kim=-0\.49", ".param kre=1 kim=0"), LONG],
+    "offset_static": ("benches/offset_run.sp", [(r"\.param kre=0\.06 kim=-0\.45", ".param kre=1 kim=0"), LONG],
                       "banks started at their static differences (K = 1), 100 LO periods", False),
     "offset_1m": ("benches/offset_run.sp", [(r"\.param flo=915e6 bwsel=0", ".param flo=915e6 bwsel=1"),
-                                            (r"let stop = 14 \* period", "let stop = 400 * period")],
+                                            (r"let stop = 19 \* period", "let stop = 400 * period")],
                   "1 MHz setting, 400 LO periods", False),
     "offset_lo": ("benches/offset_run_lo.sp", [], "lo_gen in place of the ideal phases, 137 LO periods", True),
 }
 # the settling picture's forms
 SETTLING = ("offset_static", "offset_long")
-
-
-def commit():
-    """The commit that the record stands for; refuses a tree whose circuits or benches differ from it."""
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "signoff"],
-                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    if changed:
-        sys.exit(f"offset_records.py: cells/, benches/ or signoff/ differ from the last commit:\n{changed}")
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True, check=True).stdout.strip()
 
 
 def config(names):
