@@ -30,6 +30,8 @@ RUNS = {
         "post": "python3 benches/measure/startup.py --flo 915e6",
         "corner": "ss_hot",
         "what": "startup bench with 4.1 us transients instead of 2.8 us, at ss_hot, the slowest corner to settle",
+        # signoff's default 30 minutes ran out at 83e9459
+        "minutes": 120,
     },
     # Both settings, en low for 0.2, 1 and 3 us, then bw_sel 0 to 1, with the clock
     # running. The two settings run side by side: the whole bench is 26.9 us of transient with
