@@ -656,11 +656,12 @@ its Vdsat while the reference diode's drain sits at 0.82 V, so the sinks carry 0
 less than the reference, and the reference pair device works at a Vsd of 64 mV,
 which moves its tail's Vds away from the pairs' and adds 0.2%. The 0.1 um trim on
 the reference diode makes up the sinks' Vds at tt only. In the 1 MHz setting the
-two bank resistors in parallel halve the offset, 5.9 mV. The fix is more
+two bank resistors in parallel halve the offset, 5.9 mV. The cure is more
 saturation margin for the sinks at the lowest vcm (wider sinks at the same
-length, or a reference whose drain follows the banks), which changes the drawn
-centring row, so it is not made yet and crossing_bank_dc stays on the pending list
-with this cause.
+length, or a reference whose drain follows the banks). The centring current fell
+to 46 uA after the core's wiring was redrawn (see below), which gives the sinks
+some of that margin, and the crossings record at 527f547 reads 8.0 mV at the same
+corner, within the 10 mV row. The cause stays, with 2 mV to spare.
 
 The banks stay apart with the LO running
 ----------------------------------------
