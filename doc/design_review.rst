@@ -209,7 +209,7 @@ and the test or run that now covers it.
        and the centring current changed: every node within 2% 0.97 us after
        en rises, 0.12 mV left at the I output after bw_sel). lo-margin was
        rerun at 83e9459, crossings at 527f547 and startup-full (0.87 us at
-       ss_hot) at the commit its record names.
+       ss_hot) at 5a12d92.
      - doc/records/
    * - T5
      - The README's results table disagreed with the run it named.
