@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import rf
-from measure.model import SMALL, STEPS, Model, one_period, periods
+from measure.model import BLOCKER_OFFSETS, BLOCKER_WANTED, SMALL, STEPS, Model, one_period, periods
 from measure.waveform import Waveforms
 from record import commit
 
@@ -57,14 +57,14 @@ def sweep(model, corner):
 
 def blocker(model, corner):
     """The wanted tone of each setting's gain row against a blocker at fLO+10 and +50 MHz."""
-    wanted = {"1m": (1, 250e3, periods(FLO, 3.2e-6), periods(FLO, 4e-6)),
-              "5m": (0, 2.5e6, periods(FLO, 800e-9), periods(FLO, 400e-9))}
     rows = []
-    for label, (setting, tone, settle, window) in wanted.items():
-        for offset in (10e6, 50e6):
+    for setting, (tone, settle, window) in BLOCKER_WANTED.items():
+        for offset in BLOCKER_OFFSETS:
             for level in BLOCKERS:
-                run = model.run(setting, [(tone, SMALL), (offset, rf.emf_for_dbm(level))], settle, window)
-                rows.append((label, corner, offset, level, rf.conversion_gain_db(run, FLO + tone, FLO)))
+                run = model.run(setting, [(tone, SMALL), (offset, rf.emf_for_dbm(level))],
+                                periods(FLO, settle), periods(FLO, window))
+                rows.append(("1m" if setting else "5m", corner, offset, level,
+                             rf.conversion_gain_db(run, FLO + tone, FLO)))
     return rows
 
 

@@ -347,6 +347,12 @@ class Model:
                                          if line.startswith("phasor ")))
 
 
+# blocker runs: setting (1 for the 1 MHz one) to its gain row's tone, settling time and
+# window, the same as those rows' runs; and the blocker offsets
+BLOCKER_WANTED = {1: (250e3, 3.2e-6, 4e-6), 0: (2.5e6, 800e-9, 400e-9)}
+BLOCKER_OFFSETS = (10e6, 50e6)
+
+
 def desense_point(gain_at, reference_db, start=-36.0, stop=12.0, step=3.0):
     """1 dB desensitization point: a rising walk on a coarse grid to the first level at
     or below the line, then four levels about the crossing."""
@@ -407,17 +413,17 @@ def main():
 
     # blocker desensitization in both settings: the wanted tone is the one of each
     # setting's gain row, the blocker at fLO+10 and fLO+50 MHz
-    wanted = {1: (250e3, long_settle, periods(flo, 4e-6), cg_1m), 0: (2.5e6, settle, short, cg_5m)}
-
     def desensitized(setting, offset, level):
-        tone, settling, window, _ = wanted[setting]
-        run = model.run(setting, [(tone, SMALL), (offset, rf.emf_for_dbm(level))], settling, window)
+        tone, settling, window = BLOCKER_WANTED[setting]
+        run = model.run(setting, [(tone, SMALL), (offset, rf.emf_for_dbm(level))],
+                        periods(flo, settling), periods(flo, window))
         return rf.conversion_gain_db(run, flo + tone, flo)
 
+    unblocked = {1: cg_1m, 0: cg_5m}
     blockers = {(setting, offset): desense_point(
                     lambda level, setting=setting, offset=offset: desensitized(setting, offset, level),
-                    wanted[setting][3])
-                for setting in (1, 0) for offset in (10e6, 50e6)}
+                    unblocked[setting])
+                for setting in BLOCKER_WANTED for offset in BLOCKER_OFFSETS}
 
     # two in-band tones at +1.5 and +2 MHz, 5 MHz setting; products at +1 and +2.5 MHz
     two_tone = []
