@@ -66,6 +66,9 @@ def number(value):
 def core_extraction(config):
     """The parasitics of the drawn mixer core, or None while the core is a schematic."""
     for cell in entries_of(config, "cell"):
+        if cell.get("name") == CORE and cell.get("netlist"):
+            # make layout's netlist: signoff extract with capacitance only, fingers joined
+            return "c, fingers joined"
         if cell.get("name") == CORE and cell.get("layout"):
             return cell.get("parasitics", "")
     return None
@@ -429,7 +432,9 @@ def main(argv=None):
     sources = sources_of(args.config, rows)
     diagram, ports_table, ports = readme_parts()
     extraction = core_extraction(args.config)
-    parasitics = {"c": "capacitance only"}.get(extraction, f"parasitics '{extraction}'")
+    parasitics = {"c": "capacitance only",
+                  "c, fingers joined": "capacitance only, each transistor's fingers joined into one device"
+                  }.get(extraction, f"parasitics '{extraction}'")
     run = f"`signoff run {shown(args.config)}` at commit {args.commit} ({args.run})"
 
     sections = [

@@ -712,3 +712,35 @@ earlier step from 47.5 to 51 uA had moved both corners by about 0.2 dB, so the
 current is now 46 uA, which moves them back by about 0.3 dB and splits the spread
 about zero again. The tails then carry 103 uA and a pair device gives 0.71 mS at
 tt (operating point of banks_dc, every block a schematic).
+
+The sign-off did not finish on a two-core machine
+-------------------------------------------------
+
+The CI run after the previous stop ran out of its 120 minutes on a machine with
+two cores: the benches cost about 250 CPU-minutes at the speed of the 654d900 run,
+so two workers needed over two hours for the receiver's configuration alone.
+Magic writes each finger of a kit transistor as a device of its own, so the
+capacitance-only netlist of the drawn core held 312 transistors where the
+schematic has 44, about two thirds of all the transistors in a chain bench, and
+ngspice spent most of a run loading devices (the note above). With capacitance
+only, the fingers of one transistor share all four nets. `make layout` now has
+`signoff extract` write that netlist (layout/extract.toml) and
+layout/merge_fingers.py writes each transistor as one finger repeated: ngspice's
+multiplier m and the kit's mult (the count its mismatch term divides by, so that one
+draw stands for the fingers' average) set to the number of fingers, with the
+fingers' mean junction areas and perimeters. Every capacitor and the MIM units stay
+as extracted. signoff/rio_fourpath.toml simulates that netlist (its netlist key);
+signoff/mixer_core.toml still checks DRC, LVS and the slice rows on the same GDS,
+extracted with resistance.
+
+The schematic's form, one device with nf fingers and the total width, was tried
+first and not kept: on ten 7 um fingers against one 70 um device with nf=10 (a hand
+run of the kit's nfet_01v8_lvt at tt, 1.2 V gate, 0.9 V drain), the DC currents agree,
+but at 915 MHz the drain admittance's imaginary part is 2% lower with nf, while m=10
+gives the fingers' currents and admittances to six digits. Hand runs of the benches'
+own decks, as `signoff sim` wrote them at d52189d's parent, with the fingers and with
+m, both by bare ngspice: the lo bench at tt reads the same figures to five digits
+(duty 24.0303 and 24.528%, skew -0.452229 ps, gap 7.435 ps against 7.435) in 40 s
+against 130 s; chain_915's first 30 ns at tt read the same M1 current and node A to
+seven digits at 5 and 2 ps steps, and the whole chain ran 4.0 minutes. Under `signoff
+sim` the finger-by-finger chain ran 17 minutes beside other runs.

@@ -114,12 +114,15 @@ small met4 and met5 hub that holds the port. The centring pairs and sinks sit
 common-centroid with dummies in a row below them. signoff/mixer_core.toml checks DRC,
 LVS, the match of the four slices and the wiring's share of a branch on the core
 extracted with resistance. Every other bench that holds the core simulates it
-extracted with capacitance only (design notes).
+extracted with capacitance only: `make layout` has `signoff extract` write that
+netlist (settings in layout/extract.toml) and layout/merge_fingers.py joins each
+transistor's fingers into one device, as the schematic has them, which simulates in
+a third to a half of the time (design notes).
 
 | Figure | Value | Source |
 |---|---|---|
 | mixer_core.area_um2 | 592,470 um^2 (about 683 um by 867 um) | `signoff run signoff/mixer_core.toml` at commit 6fb15fe, SIGNOFF FAIL on slice_wiring alone |
-| wiring capacitance at P | 90 fF | the capacitors on P in the capacitance-only extraction (`signoff extract signoff/rio_fourpath.toml mixer_core`) at commit 6fb15fe |
+| wiring capacitance at P | 90 fF | the capacitors on P in the capacitance-only extraction (`signoff extract signoff/rio_fourpath.toml mixer_core`, as the configuration stood) at commit 6fb15fe |
 | wiring's share of a branch | 6.56 to 6.90 ohm over the corners, 6.68 ohm at tt | slice_wiring in `signoff run signoff/mixer_core.toml` at commit 6fb15fe, extracted with resistance |
 
 ![The drawn mixer core](doc/mixer_core_layout.png)
@@ -147,7 +150,7 @@ at fLO+Δ lands at +Δ on I + jQ.
 | cells/ | one hand-written SPICE subcircuit a block, and the top level rio_fourpath.sp with the estimated wire loads |
 | benches/ | one ngspice deck a bench; benches/measure/ holds the measurement code the decks' post scripts run |
 | model/ | the real-number SystemVerilog model and its testbench |
-| layout/ | the Magic script that draws the mixer core, and the script for its picture |
+| layout/ | the Magic script that draws the mixer core, the settings of its capacitance-only extraction, the script that joins its transistors' fingers, and the script for its picture |
 | signoff/ | the sign-off configurations (the whole IP, and the drawn core alone), the locked copy of the limits, and the pending list |
 | doc/ | the datasheet and its plots, the design review, design notes, the offset budget, the generated results and CI-time tables, and records of runs too long for CI |
 | tests/ | tests of the measurement code; tests/cases/ holds inputs we wrote, tests/faults/ planted-bug patches |
