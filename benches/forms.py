@@ -93,7 +93,9 @@ def start(tree, bench, corners, folder, samples):
 
 
 def finish(process, folder):
-    if process is not None and process.wait() != 0 or not (folder / "spec" / "values.csv").is_file():
+    # signoff sim exits 1 when a row misses its limit, which here is just a figure, and 2 on an error
+    code = process.wait() if process is not None else 0
+    if code not in (0, 1) or not (folder / "spec" / "values.csv").is_file():
         sys.exit(f"forms.py: signoff sim failed in {folder}; see {folder.parent / f'{folder.name}.log'}")
     return folder / "spec"
 

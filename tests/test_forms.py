@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -52,3 +53,21 @@ def test_garbled_values_fail(tmp_path, content):
         path.write_text(content)
     with pytest.raises(SystemExit):
         forms.read_values(path)
+
+
+@pytest.mark.parametrize("code, passes", [(0, True), (1, True), (2, False)])
+def test_a_missed_row_is_a_figure_but_an_error_fails(tmp_path, code, passes):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit\nr,tt,1,dB\n")
+    process = subprocess.Popen([sys.executable, "-c", f"import sys; sys.exit({code})"])
+    if passes:
+        assert forms.finish(process, tmp_path) == tmp_path / "spec"
+    else:
+        with pytest.raises(SystemExit):
+            forms.finish(process, tmp_path)
+
+
+def test_a_run_without_values_fails(tmp_path):
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    with pytest.raises(SystemExit):
+        forms.finish(process, tmp_path)
