@@ -744,3 +744,13 @@ m, both by bare ngspice: the lo bench at tt reads the same figures to five digit
 against 130 s; chain_915's first 30 ns at tt read the same M1 current and node A to
 seven digits at 5 and 2 ps steps, and the whole chain ran 4.0 minutes. Under `signoff
 sim` the finger-by-finger chain ran 17 minutes beside other runs.
+
+`make bench-forms` then ran chain_915, lo and startup under `signoff sim` at tt and
+ss_hot with the fingers (1835534) and with m (8c10d86), all at once on one machine
+(doc/records/netlist_forms.md). Every corner figure agrees within 0.0006 ps and
+0.03 dB, the band centre within 0.0001 dB and the start-up time to five digits. The
+lo bench's two mismatch samples at each corner move by up to 0.04 degrees of I/Q
+phase, because a transistor now draws its mismatch once rather than once a finger,
+so the fixed seeds give other draws of the same spread. The longest runs fell from
+20.2 to 11.5 minutes (chain_915), 23.2 to 12.0 (startup) and 5.3 to 1.6 (lo), with
+twelve runs sharing eight cores.
