@@ -29,7 +29,7 @@ rp p vcm 100meg
 
 * bare switch, on whenever a slice is, same size, model and gate voltage
 vgate gate 0 {k < 0 ? 0 : vdd}
-xmbare q gate qb 0 sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+xmbare q gate qb 0 sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=20 ad=10.15 as=11.165 pd=75.8 ps=83.38
 xcbare qb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15
 xrbare qb vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21
 iq 0 q dc 0 ac 1

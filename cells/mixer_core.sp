@@ -21,8 +21,9 @@ xmdp ph lob vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.44 as=12.18 
 
 * switch
 * 70 um gives about 15 ohm on; P on the inner drains keeps C_P small. Low-Vt, so
-* it turns on earlier on the gate's edge.
-xmsw p ph bb vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
+* it turns on earlier on the gate's edge. Twenty fingers of 3.5 um, because the
+* drawn switch's short contact stripes then add 0.7 ohm less than ten of 7 um.
+xmsw p ph bb vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=20 ad=10.15 as=11.165 pd=75.8 ps=83.38
 
 * 5 MHz bank, 15 units of 30 um: 27.3 pF
 xcb5 bb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=15

@@ -203,15 +203,14 @@ proc res {x l lower upper y} {
 }
 
 # ---------------------------------------------------------------- the switch
-# The switch sits in the slice's inner corner, under the tracks. Every source and
-# drain stripe carries via1 and a met2 strap along its whole length. The P straps
-# drop to a bar of met3 and met4 in the lower half, the bb straps to one in the
-# upper half: P leaves to the left towards the hub, bb rises on a met4 strap over
-# the tracks into the bank plane. The gate bars meet on the right, where the gate
-# and body drop to their tracks.
+# The switch sits in the slice's inner corner, under the tracks. Its P stripes join
+# on a met2 bar in the lower half, its bb stripes on one in the upper half, as in
+# mos, but each bar carries met3 and met4 over it: P leaves to the left towards the
+# hub, bb rises on a met4 strap over the tracks into the bank plane. The gate bars
+# meet on the right, where the gate and body drop to their tracks.
 proc mixer_switch {x y} {
-    set w 7.0
-    set nf 10
+    set w 3.5
+    set nf 20
     set pitch 0.48
     set ring [expr {$nf*$pitch/2 + 0.655}]
     set xc [expr {$x + $ring}]
@@ -237,17 +236,16 @@ proc mixer_switch {x y} {
     for {set j 0} {$j <= $nf} {incr j} {
         set xs [expr {$xc + ($j - $nf/2.0)*$pitch}]
         set s [expr {$j % 2 ? -1 : 1}]
-        vias via1 m1 m2 [expr {$xs-0.13}] [expr {$y-$b2+0.04}] [expr {$xs+0.13}] [expr {$y+$b2-0.04}] 0.03 1.0 0.3
-        set ya [expr {$y + $s*($b1+0.02)}]
-        set yb [expr {$y + $s*($b2-0.02)}]
-        vias via2 m2 m3 [expr {$xs-0.14}] [expr {min($ya,$yb)+0.06}] [expr {$xs+0.14}] [expr {max($ya,$yb)-0.06}] 0.02
+        rect m1 [expr {$xs-0.16}] [expr {$y + $s*$b1}] [expr {$xs+0.16}] [expr {$y + $s*$b2}]
+        rect via1 [expr {$xs-0.13}] [expr {$y + $s*($b1+0.04)}] [expr {$xs+0.13}] [expr {$y + $s*($b2-0.04)}]
     }
 
-    # bars of met3 and met4
+    # bars with met3 and met4 over them
     foreach {x1 s} [list 0 -1 $xl 1] {
         set ya [expr {$y + $s*($b1+0.02)}]
         set yb [expr {$y + $s*($b2-0.02)}]
-        rect m3 $x1 [expr {min($ya,$yb)}] $xr [expr {max($ya,$yb)}]
+        rect m2 $x1 [expr {min($ya,$yb)}] $xr [expr {max($ya,$yb)}]
+        vias via2 m2 m3 [expr {$x1+0.12}] [expr {min($ya,$yb)+0.06}] [expr {$xr-0.12}] [expr {max($ya,$yb)-0.06}] 0.06
         vias via3 m3 m4 [expr {$x1+0.13}] [expr {min($ya,$yb)+0.065}] [expr {$xr-0.13}] [expr {max($ya,$yb)-0.065}]
     }
 
@@ -258,7 +256,10 @@ proc mixer_switch {x y} {
 
     drop ph $xg $y
     drop vss [expr {$xc+0.6}] $yr 0.38
-    return [list [expr {$y-$b2+0.02}] [expr {$y-$b1-0.02}] $xg [expr {$y+$b1+0.02}]]
+
+    # The hub arm spans P's bar and the gate bar below it, 1.8 um, because P's bar
+    # alone is only 1.3 um tall on the short fingers.
+    return [list [expr {$y-$g1-0.23}] [expr {$y-$b1-0.02}] $xg [expr {$y+$b1+0.02}]]
 }
 
 # ---------------------------------------------------------------- one slice
