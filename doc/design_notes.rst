@@ -367,6 +367,70 @@ that branch at every corner, and slice_r_spread reads 4.1% at tt, 3.6% at ss_col
 5.7% at ff_cold and 2.6% at ss_hot, so the sign-off catches it (`signoff run
 signoff/mixer_core.toml` at 6fb15fe).
 
+The switch's contacts held the wiring share near 6 ohm
+------------------------------------------------------
+
+Two more attempts went at the 5.8 ohm inside the switch's outline, both in the
+layout. To see where the loss sits, we drew one switch alone with the script's own
+procedures, extracted it with resistance as the sign-off does, replaced the fingers
+by fixed resistors (15.3 ohm in all) and summed the power in each resistor from P
+to bb. Magic charges 185 ohm for each licon cut on diffusion (the kit's tech
+file), and a 7 um stripe holds 20 cuts. At 26fcaae the cuts take 3.5 of the
+switch's 6.1 ohm. Most of the rest is diffusion and local interconnect between
+each finger's terminal point and the cuts, and the two end stripes. The metal
+above the mcon hardly enters.
+
+The second attempt strapped every source and drain stripe with via1 and met2 along
+its whole length, where each had via1 only on the half that meets its own bar, and
+moved both bars to met3 and met4. The generator's own options for the stripes were
+already at their limit: diffcov, viasrc and viadrn at 100% set full licon and mcon
+coverage, and the generator draws no via1. The share did not move, 6.689 ohm at tt
+against 6.685 (`signoff sim signoff/mixer_core.toml mixer_core_slices` at 98391da
+and at 26fcaae, extracted with resistance). The straps run under the other net's
+bar, so they added 27.4 fF at P: the capacitors on P in the capacitance-only
+extraction of `make layout` sum to 117.3 fF against 89.9 fF. The straps were taken
+out again.
+
+The third attempt draws the switch as 20 fingers of 3.5 um in place of 10 of 7 um.
+Each side still has 100 cuts, but each stripe's diffusion path is half as long and
+the fingers share the current more evenly. The schematic's switch and the bench's
+bare switch are now nf=20, with ad, as, pd and ps from the kit's formulas, so LVS
+matches and the row compares like with like. The bare switch itself reads slightly
+higher with nf=20 (15.72 against 15.59 ohm at tt) in the kit's model. P's bar is only 1.3 um tall on the short fingers, so the hub arm now spans
+the bar and the gate bar below it, 1.8 um. The figures are from `signoff sim` of
+mixer_core_slices at 1b06434, extracted with resistance (ohm).
+
+=========  ============  ======  =====  ============
+Corner     Switch alone  Branch  Share  Share before
+=========  ============  ======  =====  ============
+tt         15.72         21.72   6.00   6.68
+ss_hot     28.40         34.65   6.26   6.90
+ss_cold    19.80         26.02   6.22   6.80
+ff_cold    9.50          15.44   5.94   6.56
+=========  ============  ======  =====  ============
+
+Share before is 6fb15fe, as in the table above. The capacitors on P in the
+capacitance-only extraction sum to 96.0 fF against 89.9 fF, 6.1 fF more: 2.7 fF to
+vss where the arm crosses the guard ring, and about 0.65 fF to each bank and 0.5 fF
+to each phase line. The fingers' junction area on P is unchanged at 11.55 um2 a
+switch, and their perimeter grows from 73 to 77 um. With every switch off the
+bench reads 244.8 fF at P against 238.8 fF at tt. The planted fault's 0.4 um strap
+adds 0.87 ohm to slice 2's branch, and slice_r_spread reads 3.96% at tt, 3.31% at
+ss_cold, 5.55% at ff_cold and 2.49% at ss_hot, so the sign-off still catches it
+(`signoff run signoff/mixer_core.toml` at dec5557, SIGNOFF OPEN with only
+slice_wiring open).
+
+The row stays missed at every corner, the best 5.94 ohm at ff_cold. In the
+extraction of one switch alone at 1b06434 the cuts take 3.0 of its 5.45 ohm and
+the diffusion between gate and contact 0.5 ohm. With the 0.6 ohm outside the
+switch that is already above 4 ohm, and with one column of cuts a stripe their
+count does not depend on the number of fingers. The next step inside the outline
+is a second column of cuts in every stripe, which widens each diffusion between
+gates and about doubles the junction area on P. In the kit's model at tt, the bare
+switch held off with P at 0.5 V reads 47.0 fF at 100 MHz with ad doubled to 21.7
+um2 against 36.0 fF, so P would gain about 44 fF, which moves the band centre.
+That is a circuit decision, as is a wider switch.
+
 The drawn sinks moved the banks by 16 mV
 ----------------------------------------
 
