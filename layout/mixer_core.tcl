@@ -209,8 +209,8 @@ proc res {x l lower upper y} {
 # hub, bb rises on a met4 strap over the tracks into the bank plane. The gate bars
 # meet on the right, where the gate and body drop to their tracks.
 proc mixer_switch {x y} {
-    set w 7.0
-    set nf 10
+    set w 3.5
+    set nf 20
     set pitch 0.48
     set ring [expr {$nf*$pitch/2 + 0.655}]
     set xc [expr {$x + $ring}]
@@ -256,7 +256,10 @@ proc mixer_switch {x y} {
 
     drop ph $xg $y
     drop vss [expr {$xc+0.6}] $yr 0.38
-    return [list [expr {$y-$b2+0.02}] [expr {$y-$b1-0.02}] $xg [expr {$y+$b1+0.02}]]
+
+    # The hub arm spans P's bar and the gate bar below it, 1.8 um, because P's bar
+    # alone is only 1.3 um tall on the short fingers.
+    return [list [expr {$y-$g1-0.23}] [expr {$y-$b1-0.02}] $xg [expr {$y+$b1+0.02}]]
 }
 
 # ---------------------------------------------------------------- one slice
