@@ -122,8 +122,8 @@ a third to a half of the time (design notes).
 | Figure | Value | Source |
 |---|---|---|
 | mixer_core.area_um2 | 592,470 um^2 (about 683 um by 867 um) | `signoff run signoff/mixer_core.toml` at commit 6fb15fe, SIGNOFF FAIL on slice_wiring alone |
-| wiring capacitance at P | 90 fF | the capacitors on P in the capacitance-only extraction (`signoff extract signoff/rio_fourpath.toml mixer_core`, as the configuration stood) at commit 6fb15fe |
-| wiring's share of a branch | 6.56 to 6.90 ohm over the corners, 6.68 ohm at tt | slice_wiring in `signoff run signoff/mixer_core.toml` at commit 6fb15fe, extracted with resistance |
+| wiring capacitance at P | 96 fF | the capacitors on P in the capacitance-only extraction (`make layout`, build/extracted/mixer_core.spice) at commit 1b06434 |
+| wiring's share of a branch | 5.94 to 6.26 ohm over the corners, 6.00 ohm at tt | slice_wiring in `signoff sim signoff/mixer_core.toml mixer_core_slices` at commit 1b06434, extracted with resistance |
 
 ![The drawn mixer core](doc/mixer_core_layout.png)
 
