@@ -47,8 +47,12 @@ xmip outn inp s s sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=80 ad=87 as=89.175 
 xmin outp inn s s sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=80 ad=87 as=89.175 pd=623.2 ps=638.78
 
 * loads to vss, about 0.65 kohm
-xrlp outp vss vss sky130_fd_pr__res_high_po w=5.73 l=10.1
-xrln outn vss vss sky130_fd_pr__res_high_po w=5.73 l=10.1
+* 11.5 um wide: the head is about 60 ohm at 5.7 um and its mismatch goes as
+* 1/sqrt(w), so at 5.7 um the heads alone gave a 1.4% load split and 7 mV of
+* output offset in one sample of 30. The body is longer than twice 10.1 um
+* because the wider head drops to about 30 ohm.
+xrlp outp vss vss sky130_fd_pr__res_high_po w=11.46 l=21.47
+xrln outn vss vss sky130_fd_pr__res_high_po w=11.46 l=21.47
 
 * pull-ups to vdd, about 2 kohm and 0.57 mA each
 * With the pair's current alone, a gain of 2 at 0.6 V would need gm/Id near 3.3 and

@@ -818,3 +818,19 @@ phase, because a transistor now draws its mismatch once rather than once a finge
 so the fixed seeds give other draws of the same spread. The longest runs fell from
 20.2 to 11.5 minutes (chain_915), 23.2 to 12.0 (startup) and 5.3 to 1.6 (lo), with
 twelve runs sharing eight cores.
+
+The bbamp's load heads broke its offset row
+-------------------------------------------
+
+The CI run of 89871f6 read bbamp_offset_mismatch at 10.25 mV in sample 21 against
+the 10 mV limit, where the run of 654d900 had read at most 8.25 mV. The bbamp did
+not change in between, but the bias cell gained a device (the precharge timer's
+reset), so the fixed seeds now give other draws. In that sample (the CI run's deck
+rerun with the sign-off's own ngspice settings) the two load resistors differ by
+9.3 ohm out of 645, 1.4%, and most of it is their heads: 54.3 against 62.4 ohm. The
+kit's head mismatch goes as 1/sqrt(w), 2.6% of a 58 ohm head at 5.73 um, as large
+as the body's. With the pair's 2.3 mV Vt split that gives the 10.25 mV. The loads
+are now 11.46 um wide and 21.47 um long, which keeps 645 ohm at tt (the head falls
+to about 30 ohm) and takes the head's spread in ohm down by 2.8 times and the
+body's in percent by 2.1. The same 30 samples then read at most 6.50 mV, sample 21
+again the worst (`signoff sim` of bbamp_offset at tt, schematic).

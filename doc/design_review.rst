@@ -280,9 +280,13 @@ and the test or run that now covers it.
        switches next to a central hub. The wiring's share fell from 12.2 to
        6.7 ohm at tt against 4 ohm, and about 5.8 ohm of what is left is the
        switch's own contacts as the kit's generator draws them (signoff sim of
-       mixer_core_slices at 6fb15fe). The chain on the resistive extraction is
-       recorded at tt and ss_hot.
-     - mixer_core.toml, row slice_wiring (pending, first attempt); planted
+       mixer_core_slices at 6fb15fe). Two more attempts went inside the
+       switch: met2 straps on its stripes gave nothing, and 20 fingers of
+       3.5 um took the share to 6.00 ohm at tt (5.94 to 6.26 over the
+       corners, 1b06434) for 6 fF more at P. Magic's 185 ohm a contact cut
+       leaves about 3 ohm in the switch's contacts whatever the finger count.
+       The chain on the resistive extraction is recorded at tt and ss_hot.
+     - mixer_core.toml, row slice_wiring (pending, three attempts); planted
        fault narrow_p_strap; make chain-rc
    * - V5
      - The band-centre rows' about text holds "\|V_P\|", which the sign-off's
