@@ -148,7 +148,9 @@ and the test or run that now covers it.
        there brought that run to 30 minutes in CI (56 minutes wall in all,
        from 76). The model bench adds 2 to 3 minutes a corner and its fault
        as much again, and CI took 62 minutes at 9d89ead. .ci/run prints each
-       stage's time.
+       stage's time. The receiver's benches now simulate the core with each
+       transistor's fingers joined (m and mult), which reads the same figures
+       in a third to a half of the time (doc/records/netlist_forms.md).
      - doc/ci_time.md (make ci-time); pending row ci_time while the aim is missed
    * - D3
      - A capacitance-only extraction keeps the schematic's switch resistance
