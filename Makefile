@@ -12,7 +12,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt -r requirements-plot.txt
 
 # chain at typical, LO 915 MHz, printing its figures
-chain: deps
+chain: deps layout
 	signoff sim $(SIGNOFF_CONFIG) chain_915 --corner tt
 
 # the model bench at typical: block simulations, then the Verilator model's figures
@@ -66,13 +66,13 @@ bench-forms: deps layout
 	$(PYTHON) benches/forms.py --old $(FORMS_OLD) --new $$(git rev-parse --short HEAD) --bench $(FORMS_BENCHES) --samples 2 --sampled lo
 
 # records too long for CI, written to doc/records/
-lo-margin:
+lo-margin: layout
 	$(PYTHON) benches/record.py lo-margin
 
-toggle:
+toggle: layout
 	$(PYTHON) benches/record.py toggle
 
-startup-full:
+startup-full: layout
 	$(PYTHON) benches/record.py startup-full
 
 # chain_915 at tt and ss_hot on the core extracted with resistance, the two at once
@@ -91,7 +91,7 @@ offset-plot: deps
 	$(PYTHON) benches/offset_plot.py
 
 # the shortest bench of each block at the range crossings
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 clean:

@@ -819,6 +819,12 @@ so the fixed seeds give other draws of the same spread. The longest runs fell fr
 20.2 to 11.5 minutes (chain_915), 23.2 to 12.0 (startup) and 5.3 to 1.6 (lo), with
 twelve runs sharing eight cores.
 
+The start-up bench at ff_cold stays the longest run (23.5 minutes in the CI run of
+89871f6). Its deck from that run, run by bare ngspice with step limits of 15, 20 and
+30 ps at low priority beside the CI run, had after 18 CPU-minutes each finished its
+first setting with 15 and 20 ps at about the same point and not yet with 30 ps, so
+the step limit stays 15 ps. The runs were stopped there.
+
 The bbamp's load heads broke its offset row
 -------------------------------------------
 

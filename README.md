@@ -169,14 +169,14 @@ the pending list, signoff/pending, with its reason.
 On a fresh machine, two commands do all the set-up and the work:
 
 ```
-make chain   # the chain at typical, LO 915 MHz, printing its figures
+make chain   # draws the mixer core, then runs the chain at typical, LO 915 MHz
 make test    # the measurement code's tests
 ```
 
 `make model` runs the model bench at typical in the same way.
 
-`make signoff` runs the whole sign-off of the IP (40 minutes on 8 cores in the CI run of 654d900,
-234 CPU-minutes with the mixer core's configuration and the fault reruns). CI runs both
+`make signoff` runs the whole sign-off of the IP (doc/ci_time.md gives the minutes of each
+run). CI runs both
 configurations through `.ci/run`, which prints the wall time of each stage. `make lo-margin`,
 `make toggle`, `make startup-full`, `make chain-rc` and `make model-records` record runs too long for CI
 in doc/records/, each naming the commit it was run on, failures too. `make plots` draws
