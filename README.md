@@ -121,7 +121,7 @@ a third to a half of the time (design notes).
 
 | Figure | Value | Source |
 |---|---|---|
-| mixer_core.area_um2 | 592,470 um^2 (about 683 um by 867 um) | `signoff run signoff/mixer_core.toml` at commit 6fb15fe, SIGNOFF FAIL on slice_wiring alone |
+| mixer_core.area_um2 | 592,470 um^2 (about 683 um by 867 um) | `signoff run signoff/mixer_core.toml` in the CI run of 9f5e060, SIGNOFF OPEN on slice_wiring alone |
 | wiring capacitance at P | 96 fF | the capacitors on P in the capacitance-only extraction (`make layout`, build/extracted/mixer_core.spice) at commit 1b06434 |
 | wiring's share of a branch | 5.94 to 6.26 ohm over the corners, 6.00 ohm at tt | slice_wiring in `signoff sim signoff/mixer_core.toml mixer_core_slices` at commit 1b06434, extracted with resistance |
 
