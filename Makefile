@@ -25,15 +25,15 @@ test: deps
 # drawn mixer core, build/layout/mixer_core.gds, and the netlist that the receiver's
 # benches simulate: Magic's extraction with capacitance only (signoff extract, which
 # also matches it to the schematic), each transistor's fingers joined into one device
-# (layout/merge_fingers.py), build/extracted/mixer_core_nf.spice.
+# (layout/merge_fingers.py), build/extracted/mixer_core_joined.spice.
 # Magic exits 0 even when the script fails, so the GDS itself is checked.
 layout:
-	rm -f build/layout/mixer_core.gds build/extracted/mixer_core.spice build/extracted/mixer_core_nf.spice
+	rm -f build/layout/mixer_core.gds build/extracted/mixer_core.spice build/extracted/mixer_core_joined.spice
 	mkdir -p build/layout build/extracted
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl < /dev/null
 	test -s build/layout/mixer_core.gds
 	signoff extract layout/extract.toml mixer_core --out build/extracted/log --to build/extracted
-	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_nf.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_joined.spice
 
 # doc/mixer_core_layout.png, the picture of the drawn core
 layout-png: layout

@@ -49,7 +49,7 @@ RUNS = {
     # chain_915 on the core extracted with resistance, which CI leaves out for its run time
     "chain-rc": {
         "bench": "chain_915",
-        "config_edit": [(r'netlist = "build/extracted/mixer_core_nf.spice"',
+        "config_edit": [(r'netlist = "build/extracted/mixer_core_joined.spice"',
                          'layout = "build/layout/mixer_core.gds"\nparasitics = "rc"'),
                         (r'(name = "chain_915"\n[^\[]*?minutes = )35\b', r"\g<1>240")],
         "parts": [("tt", "tt", [], None), ("ss_hot", "ss_hot", [], None)],

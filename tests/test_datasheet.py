@@ -89,7 +89,7 @@ def test_source_of_small_configuration(tmp_path):
     assert datasheet.sources_of(config, results.rows_of(config)) == {
         "gain": "extracted core", "loop": "schematic", "nf": "extracted core", "iip3": "model"}
 
-    config.write_text('[[cell]]\nname = "mixer_core"\nnetlist = "core_nf.spice"\n\n' + benches)
+    config.write_text('[[cell]]\nname = "mixer_core"\nnetlist = "core_joined.spice"\n\n' + benches)
     assert datasheet.sources_of(config, results.rows_of(config))["gain"] == "extracted core"
     assert datasheet.core_extraction(config) == "c, fingers joined"
 
