@@ -840,3 +840,10 @@ are now 11.46 um wide and 21.47 um long, which keeps 645 ohm at tt (the head fal
 to about 30 ohm) and takes the head's spread in ohm down by 2.8 times and the
 body's in percent by 2.1. The same 30 samples then read at most 6.50 mV, sample 21
 again the worst (`signoff sim` of bbamp_offset at tt, schematic).
+
+The planted fault bbamp_load_digit patches those two lines, and its patch was not
+changed with them, so the CI run of 9f5e060 failed its fault stage on a patch that
+no longer applied. The patch now slips the decimal point of 21.47 um. On a clean
+clone of 6942ba7, `signoff run --only faults` applied it and cg_model_1m read 10.7
+to 13.2 dB against 18 at the four corners; that run was stopped before its own
+verdict.
