@@ -67,7 +67,7 @@ def core_extraction(config):
     """The parasitics of the drawn mixer core, or None while the core is a schematic."""
     for cell in entries_of(config, "cell"):
         if cell.get("name") == CORE and cell.get("netlist"):
-            # make layout's netlist: signoff extract with capacitance only, fingers joined
+            # make core-netlist's netlist: signoff extract with capacitance only, fingers joined
             return "c, fingers joined"
         if cell.get("name") == CORE and cell.get("layout"):
             return cell.get("parasitics", "")

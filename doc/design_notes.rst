@@ -787,8 +787,9 @@ Magic writes each finger of a kit transistor as a device of its own, so the
 capacitance-only netlist of the drawn core held 312 transistors where the
 schematic has 44, about two thirds of all the transistors in a chain bench, and
 ngspice spent most of a run loading devices (the note above). With capacitance
-only, the fingers of one transistor share all four nets. `make layout` now has
-`signoff extract` write that netlist (layout/extract.toml) and
+only, the fingers of one transistor share all four nets. `make core-netlist` (at
+first a part of `make layout`, which the core's fault build runs and which now only
+draws) has `signoff extract` write that netlist (layout/extract.toml) and
 layout/merge_fingers.py writes each transistor as one finger repeated: ngspice's
 multiplier m and the kit's mult (the count its mismatch term divides by, so that one
 draw stands for the fingers' average) set to the number of fingers, with the

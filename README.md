@@ -114,7 +114,7 @@ small met4 and met5 hub that holds the port. The centring pairs and sinks sit
 common-centroid with dummies in a row below them. signoff/mixer_core.toml checks DRC,
 LVS, the match of the four slices and the wiring's share of a branch on the core
 extracted with resistance. Every other bench that holds the core simulates it
-extracted with capacitance only: `make layout` has `signoff extract` write that
+extracted with capacitance only: `make core-netlist` has `signoff extract` write that
 netlist (settings in layout/extract.toml) and layout/merge_fingers.py joins each
 transistor's fingers into one device, as the schematic has them, which simulates in
 a third to a half of the time (design notes).
@@ -122,7 +122,7 @@ a third to a half of the time (design notes).
 | Figure | Value | Source |
 |---|---|---|
 | mixer_core.area_um2 | 592,470 um^2 (about 683 um by 867 um) | `signoff run signoff/mixer_core.toml` in the CI run of 9f5e060, SIGNOFF OPEN on slice_wiring alone |
-| wiring capacitance at P | 96 fF | the capacitors on P in the capacitance-only extraction (`make layout`, build/extracted/mixer_core.spice) at commit 1b06434 |
+| wiring capacitance at P | 96 fF | the capacitors on P in the capacitance-only extraction (`signoff extract` with layout/extract.toml, build/extracted/mixer_core.spice) at commit 1b06434 |
 | wiring's share of a branch | 5.94 to 6.26 ohm over the corners, 6.00 ohm at tt | slice_wiring in `signoff sim signoff/mixer_core.toml mixer_core_slices` at commit 1b06434, extracted with resistance |
 
 ![The drawn mixer core](doc/mixer_core_layout.png)
