@@ -106,7 +106,9 @@ def old_tree(commit):
         subprocess.run(["git", "worktree", "add", "--detach", str(tree), commit], cwd=ROOT, check=True,
                        capture_output=True)
         (tree / "build").mkdir(exist_ok=True)
-        subprocess.run(["make", "layout"], cwd=tree, check=True, capture_output=True)
+        # before c079002 make layout also wrote the core's joined netlist
+        target = "core-netlist" if "\ncore-netlist:" in (tree / "Makefile").read_text() else "layout"
+        subprocess.run(["make", target], cwd=tree, check=True, capture_output=True)
     return tree
 
 
