@@ -67,8 +67,9 @@ ci-time:
 # the benches made shorter for CI against their old forms, at tt and ss_hot
 FORMS_OLD ?= 81289c2
 FORMS_BENCHES ?= chain_915 chain_890 chain_915_1m startup lo
+FORMS_OUT ?= doc/records/bench_forms.md
 bench-forms: deps core-netlist
-	$(PYTHON) benches/forms.py --old $(FORMS_OLD) --new $$(git rev-parse --short HEAD) --bench $(FORMS_BENCHES) --samples 2 --sampled lo
+	$(PYTHON) benches/forms.py --old $(FORMS_OLD) --new $$(git rev-parse --short HEAD) --bench $(FORMS_BENCHES) --samples 2 --sampled lo --out $(FORMS_OUT)
 
 # records too long for CI, written to doc/records/
 lo-margin: core-netlist

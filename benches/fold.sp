@@ -1,11 +1,7 @@
 fold: third-harmonic folding of the mixer, P driven stiffly
 * P is driven through 1 ohm so that its voltage is the source's, not the
 * staircase of the bank voltages. The source is DC-blocked so that the banks
-* set P's DC level as in the chain. The fundamentals at fLO + 5, 15 and 25 MHz and the
-* third-harmonic tones at 3 fLO - 10 and 3 fLO + 20 MHz each have a 5 MHz bin of the
-* 200 ns window to themselves. The operating point leaves the banks at their level,
-* and with P driven stiffly they follow it within a few nanoseconds, so 100 ns covers
-* the LO's start.
+* set P's DC level as in the chain.
 .param flo=915e6 amp=5m
 
 vvdd vdd 0 {vdd}
@@ -17,12 +13,10 @@ xbbi vdd 0 vdd ibb_i vcm bb0 bb2 out_ip out_in bbamp
 xbbq vdd 0 vdd ibb_q vcm bb3 bb1 out_qp out_qn bbamp
 
 * stiff drive at P
-v1 e1 0 sin(0 {amp} {flo+5e6})
-v2 e2 e1 sin(0 {amp} {flo+15e6})
-v3 e3 e2 sin(0 {amp} {flo+25e6})
-v4 e4 e3 sin(0 {amp} {3*flo-10e6})
-v5 e5 e4 sin(0 {amp} {3*flo+20e6})
-cblock e5 drive 1n
+v1 e1 0 sin(0 {amp} {flo+2.5e6})
+v2 e2 e1 sin(0 {amp} {3*flo-5e6})
+v3 e3 e2 sin(0 {amp} {3*flo+7.5e6})
+cblock e3 drive 1n
 rdrive drive p 1
 
 * divider start state
@@ -36,12 +30,10 @@ cin out_in 0 1p
 cqp out_qp 0 1p
 cqn out_qn 0 1p
 
-.options klu
-
 .control
 set num_threads=1
 save p out_ip out_in out_qp out_qn
-tran 10p 300n 0 10p
+tran 10p 500n 0 10p
 let vp = v(p)
 let outi = v(out_ip) - v(out_in)
 let outq = v(out_qp) - v(out_qn)

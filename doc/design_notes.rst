@@ -848,3 +848,46 @@ no longer applied. The patch now slips the decimal point of 21.47 um. On a clean
 clone of 6942ba7, `signoff run --only faults` applied it and cg_model_1m read 10.7
 to 13.2 dB against 18 at the four corners; that run was stopped before its own
 verdict.
+
+The sign-off does not fit its CPU budget on this machine
+--------------------------------------------------------
+
+The clean-clone CI run of c079002 took 58 minutes on 8 cores, and its runs 281
+CPU-minutes, with the start-up bench at ff_cold the longest at 23.8 minutes
+(doc/ci_time.md). That is about what the run of 89871f6 cost (294), and the landing
+CI of b71a41b, with the same benches, took 62 minutes, so there is no sign that the
+CI's machine is faster than this one. The benches behind the specification's locked
+rows alone cost about 186 CPU-minutes here: start-up 56, chain_915 36, chain_890 33,
+lo with its 30 samples 23, model 19 and fold 19. The project's own 1 MHz chain adds 60
+and the planted faults 19.
+
+Five bench changes were tried, and none is kept. chain_915 and chain_890 step at a
+fixed 5 ps. With the truncation-error limit trtol at 2 and up to 20 ps between the
+LO's edges, chain_915 at tt ran 305 s against 375 s for the 5 ps deck beside it and
+read every figure within 0.02 dB; trtol 3 with 10 or 20 ps was up to a quarter
+quicker but moved the gain by 0.07 to 0.09 dB, and trtol 1 was no quicker than 5 ps.
+fold read a 200 ns window with its tones on 5 MHz bins, each harmonic against the
+fundamental interpolated in dB to its own bin, in a 300 ns run with KLU.
+`make bench-forms` then ran both forms of chain_915, chain_890 and fold at tt and
+ss_hot, all at once (doc/records/step_forms.md, old form c079002, new form 0287e30).
+The chains' longest runs fell from 10.2 and 10.5 to 8.4 and 8.6 minutes and every
+gain, S11 and rejection stayed within 0.03 dB, but the sideband at ss_hot, near 50 dB,
+moved by -1.8 dB at 915 MHz and +2.6 dB at 890 MHz, past the record's 1 dB. fold's
+longest run fell from 7.4 to 4.3 minutes, but fold3_wanted at ss_hot read 5.84
+against 5.39 dB and fold3_image at tt 6.47 against 6.34 dB, so the shorter run or the
+other bins read the folding better than it is. Both benches went back to their old
+forms (c079002), because together they would have saved about 12 CPU-minutes of 281.
+
+The other three did not save time. The 1 MHz chain with trtol 2 and 20 or 40 ps
+took 917 and 941 s at tt against 912 s in CI at 10 ps, because the truncation error
+keeps its steps near 10 ps anyway. The start-up deck at tt took 712 s with a 25 ps
+step and 1032 s with 15 ps against 666 s at 50 ps in CI. At ff_cold, trtol 2 at 50 ps
+took 14 minutes for its first setting alone, against about 12 a setting at 15 ps.
+The single runs were the CI run's own decks under bare ngspice with the sign-off's
+.spiceinit, beside other runs.
+
+So the budget of 200 CPU-minutes leaves, on this machine, under 15 for the project's
+rows, the faults and the eight-phase benches' 60 once the locked rows' benches have
+run, and the start-up run at ff_cold stays over 20 minutes. Meeting it takes either
+a CI machine about 1.4 times as fast as this one or less of the sign-off in CI, which
+is a decision on coverage and not a bench change.

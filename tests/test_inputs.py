@@ -68,8 +68,8 @@ def test_no_supply_fails(tmp_path):
 
 
 def test_file_shorter_than_window_fails(tmp_path):
-    fold_sines(tmp_path, 150e-9)
-    assert_fails(run("fold.py", "--flo", str(FLO), folder=tmp_path), "shorter than the 2e-07 s window")
+    fold_sines(tmp_path, 300e-9)
+    assert_fails(run("fold.py", "--flo", str(FLO), folder=tmp_path), "shorter than the 4e-07 s window")
 
 
 def test_window_past_the_end_fails(tmp_path):
