@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 and the plan side by side and working concrete cases by hand. A second reading of
 the plan later added cases S1 to S5. A reading of the plan for the drawn core and
 the model added D1 to D5, a review of the first landing's circuits and runs
-added T1 to T7, and a review of the landed design in operation added V1 to V5. Each row gives the case that failed, how bad it was, what changed,
+added T1 to T7, and a review of the landed design in operation added V1 to V6. Each row gives the case that failed, how bad it was, what changed,
 and the test or run that now covers it.
 
 .. list-table::
@@ -301,3 +301,9 @@ and the test or run that now covers it.
        matplotlib was missing, now runs because the tests' set-up installs it.
      - tests/test_results.py and tests/test_datasheet.py (an about text
        with a pipe); doc/results.md regenerated from a whole run
+   * - V6
+     - The pin tables said en low turned the IP's currents off; the bias
+       block's replica amplifier still draws supply current then.
+     - minor
+     - The en row of both pin tables now says so.
+     - None: no row limits the standby current.

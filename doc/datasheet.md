@@ -26,7 +26,7 @@ rio-fourpath is a receive front end for the 900 MHz band in SKY130, built to tol
 | clk2x | input | sine, 0 dBm available from 50 Ω, AC-coupled inside | clock at 2·fLO, 1.78 to 1.83 GHz |
 | ibias | input | 100 µA into the pin | bench bias current |
 | bw_sel | input | CMOS | 0 selects the 5 MHz channel, 1 the 1 MHz channel |
-| en | input | CMOS | 1 runs the IP, 0 turns its currents off and opens the ibias pin |
+| en | input | CMOS | 1 runs the IP, 0 disables it and opens the ibias pin; the bias block's replica amplifier still draws supply current while en is low |
 | out_ip, out_in | output | CM about 0.6 V | I = bb0 − bb180, for a 1 pF load each |
 | out_qp, out_qn | output | CM about 0.6 V | Q = bb270 − bb90, for a 1 pF load each |
 
