@@ -60,9 +60,10 @@ results:
 plots: deps
 	$(PYTHON) benches/plots.py
 
-# doc/ci_time.md from the same run's folders
+# doc/ci_time.md from the same run's folders, or CI_TIME_OUT for a run kept as a record
+CI_TIME_OUT ?= doc/ci_time.md
 ci-time:
-	$(PYTHON) benches/ci_time.py --signoff $(SIGNOFF_RUNS) --commit "$(COMMIT)" --run "$(RUN)"
+	$(PYTHON) benches/ci_time.py --signoff $(SIGNOFF_RUNS) --commit "$(COMMIT)" --run "$(RUN)" --out $(CI_TIME_OUT)
 
 # the benches made shorter for CI against their old forms, at tt and ss_hot
 FORMS_OLD ?= 81289c2

@@ -299,7 +299,7 @@ the straps and the bank plates therefore add about 11.8 ohm to each branch. The
 chain benches use the capacitance-only extraction, because a chain with resistance
 had not finished after 30 minutes at tt, against 10 minutes without. On the
 chain's figures the missing resistance matters most for the rejection at P, where
-|Z_P| at 50 MHz rises from |15 - j24| to |27 - j24| ohm, about 2 dB less rejection
+\|Z_P\| at 50 MHz rises from \|15 - j24\| to \|27 - j24\| ohm, about 2 dB less rejection
 than the chain reports. In band it adds 12 ohm to some 400 ohm of ZL, and out of
 band n times 12 ohm, about 1 ohm, to the input impedance. The pending list keeps
 the chain on the resistive extraction open.
@@ -849,8 +849,8 @@ clone of 6942ba7, `signoff run --only faults` applied it and cg_model_1m read 10
 to 13.2 dB against 18 at the four corners; that run was stopped before its own
 verdict.
 
-The sign-off does not fit its CPU budget on this machine
---------------------------------------------------------
+The sign-off fits its CPU budget only on the faster machines
+------------------------------------------------------------
 
 The clean-clone CI run of c079002 took 58 minutes on 8 cores, and its runs 281
 CPU-minutes, with the start-up bench at ff_cold the longest at 23.8 minutes
@@ -891,3 +891,10 @@ rows, the faults and the eight-phase benches' 60 once the locked rows' benches h
 run, and the start-up run at ff_cold stays over 20 minutes. Meeting it takes either
 a CI machine about 1.4 times as fast as this one or less of the sign-off in CI, which
 is a decision on coverage and not a bench change.
+
+The clean-clone CI run of a79d09b, later on this machine with the same benches, read
+the same figures in 31 minutes and 131 CPU-minutes, its longest run the start-up at
+ff_cold in 10.3 minutes (doc/records/ci_time_a79d09b.md). chain_915 at tt took 3.1
+minutes against 8.6, so the machine ran 2.1 to 2.8 times faster that day: machines of
+this kind differ by about as much as the budget misses. The landing CIs of b71a41b and
+d9d24f5 took 62 and 69 minutes, like the slower runs here.
