@@ -60,10 +60,9 @@ results:
 plots: deps
 	$(PYTHON) benches/plots.py
 
-# doc/ci_time.md from the same run's folders, or CI_TIME_OUT for a run kept as a record
-CI_TIME_OUT ?= doc/ci_time.md
+# doc/ci_time.md from the same run's folders
 ci-time:
-	$(PYTHON) benches/ci_time.py --signoff $(SIGNOFF_RUNS) --commit "$(COMMIT)" --run "$(RUN)" --out $(CI_TIME_OUT)
+	$(PYTHON) benches/ci_time.py --signoff $(SIGNOFF_RUNS) --commit "$(COMMIT)" --run "$(RUN)"
 
 # the benches made shorter for CI against their old forms, at tt and ss_hot
 FORMS_OLD ?= 81289c2

@@ -854,7 +854,7 @@ The sign-off fits its CPU budget only on the faster machines
 
 The clean-clone CI run of c079002 took 58 minutes on 8 cores, and its runs 281
 CPU-minutes, with the start-up bench at ff_cold the longest at 23.8 minutes
-(doc/ci_time.md). That is about what the run of 89871f6 cost (294), and the landing
+(doc/records/ci_time_c079002.md). That is about what the run of 89871f6 cost (294), and the landing
 CI of b71a41b, with the same benches, took 62 minutes, so there is no sign that the
 CI's machine is faster than this one. The benches behind the specification's locked
 rows alone cost about 186 CPU-minutes here: start-up 56, chain_915 36, chain_890 33,
@@ -892,9 +892,11 @@ run, and the start-up run at ff_cold stays over 20 minutes. Meeting it takes eit
 a CI machine about 1.4 times as fast as this one or less of the sign-off in CI, which
 is a decision on coverage and not a bench change.
 
-The clean-clone CI run of a79d09b, later on this machine with the same benches, read
-the same figures in 31 minutes and 131 CPU-minutes, its longest run the start-up at
-ff_cold in 10.3 minutes (doc/records/ci_time_a79d09b.md). chain_915 at tt took 3.1
-minutes against 8.6, so the machine ran 2.1 to 2.8 times faster that day: machines of
-this kind differ by about as much as the budget misses. The landing CIs of b71a41b and
-d9d24f5 took 62 and 69 minutes, like the slower runs here.
+The clean-clone CI runs of a79d09b and f5d3840, later on this machine with the same
+benches, read the same figures in 31 minutes each and 131 and 134 CPU-minutes, their
+longest run the start-up at ff_cold in 10.3 and 11.4 minutes (doc/ci_time.md holds
+the run of f5d3840, doc/records/ci_time_c079002.md the run of c079002 above).
+chain_915 at tt took 3.1 and 3.7 minutes against 8.6, so the machine ran 2.1 to 2.8
+times faster on the later day: machines of this kind differ by about as much as the
+budget misses. The landing CIs of b71a41b and d9d24f5 took 62 and 69 minutes, like
+the slower run here.
